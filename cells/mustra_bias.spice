@@ -1,0 +1,35 @@
+.subckt mustra_bias VDD VSS IREF VGN VCN VCP IBUF ICMP
+
+* reference diode
+* same 24 um2 unit as the core arrays
+XR0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XR1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XR2 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XR3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+
+* vgn filter
+* about 10 kohm into the gate load of the mirrors, a pole near 4 MHz on reference noise
+XRF IREF VGN VSS sky130_fd_pr__res_high_po w=0.35 l=10
+
+* every sink below is made of unit fingers, because a wide device has another threshold
+* and does not follow the unit ratio
+
+* pmos feed for vcn
+XNP PB VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1 m=4
+XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1 m=4
+XPN VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1 m=4
+
+* vcn diode
+* puts the slow units at about 0.37 V, past the knee of their output curve
+XVCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.4 ps=1.4 nf=1
+
+* vcp diode
+* leaves the fast units 0.15 V and their cascodes 0.1 V over vdsat at ss with cap at 0.85 V
+XNC VCP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1 m=4
+XVCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6 nf=1
+
+* amplifier bias sinks, 16 units each
+XIB IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1 m=16
+XIC ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1 m=16
+
+.ends

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and a second reading of the plan and the specification added one more case. Each finding below was worked by hand against the plan, and the plan or the design was changed where it failed. No limit of the specification was eased. The last column names the test or run that covers the finding. A row whose covering test belongs to a later part of the work says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The PHY latched a falling-edge coarse count on the raw HIT. A hit 40 ps before a falling edge gives CODE = CUT with the count already advanced, so the timestamp is one period wrong for a few percent of random hits. Hits lost during a conversion also overwrote the latched count.
+     - serious
+     - Nothing is latched on HIT. The PHY takes its rising-edge count where READY falls, at the edge that starts the discharge, and the timestamp uses the edge nearest the hit, C = C_D - 1 - [CODE > CUT].
+     - Python calibration tests on a hit ramp across both clock edges, with a swapped edge that must show up (``tests/test_calibration.py``). The logic bench with a 1 ps hit-phase sweep belongs to the logic-bench part and is not built yet.
+   * - DR2
+     - With end hits 50 ps inside the period and round intervals, an ideal converter already reads 1.03 to 1.10 LSB off after calibration, so the 1 LSB row could not close.
+     - serious
+     - End hits within 5 ps of the period ends (4.005 and 7.995 ns) and intervals of 4.8, 5.6, 6.4 and 7.2 ns. The quantisation then costs at most 0.85 LSB.
+     - conv bench (``cal_error_tt`` with 5 mismatch samples, ``cal_error`` at every corner). The model's sweep of the quantisation phase belongs to the model part and is not built yet.
+   * - DR3
+     - An adc_bridge with a band between in_low and in_high passes an unknown state, and Icarus then sees two rising edges on one clock edge. A bridge also reports a crossing at the next time point, so a hit 5 ps before a clock edge can be seen after it.
+     - serious
+     - Every adc_bridge decides at VDD/2 exactly, every bridge and the d_cosim instance have explicit 1 ps delays, the RTL has a 1 ps timescale, and the bench places a PWL corner at VDD/2 on every HIT and CLK rising edge. A second corner 0.1 ps later was added, because the first time point after a corner otherwise lands 0.5 to 2.5 ps late.
+     - conv bench: a conversion counts as good only if its charge window, taken on CHG, equals the programmed interval plus the common offset within 1 ps (``charge_window_spread_ps``).
+   * - DR4
+     - Long-channel pfet_01v8 has a threshold near 1.17 V at ss and -40 C, so a cascoded PMOS mirror with a cascoded NMOS transfer leg runs out of headroom, and the fast current falls 7 to 17 %.
+     - serious
+     - pfet_01v8_lvt cascodes on the fast array, uncascoded NMOS transfer units.
+     - mirror bench, compliance of both currents over 0.30 to 0.85 V, run at ss by hand (signoff runs the bench at tt only); ``bin_width`` at ss.
+   * - DR5
+     - A unit's current spread is (2/V_ov) times its threshold spread. With the kit's constants, 6 and 10 um2 units give a ratio spread of 1.40 %.
+     - serious
+     - PMOS units of 16 um2 and NMOS units of 24 um2, every unit its own instance, no lvt device as a unit.
+     - mirror bench, 30 fixed-seed samples (``ratio_sigma``); the planted fault that writes the fast array with m.
+   * - DR6
+     - A pfet_01v8 comparator pair at 0.40 V needs its source at VDD at ss, and the buffer's pair needs 0.80 V above the top of the swing. The MIM capacitance spreads +15 % and -14 %.
+     - serious
+     - VSTART = 0.35 V, pfet_01v8_lvt input pairs in the buffer and the comparator, the swing restated per corner.
+     - stability bench, tracking sweep of the buffer at every corner; conv bench at ss.
+   * - DR7
+     - READY stays high through CHARGE with the old CODE, so a dead time taken at the first READY high after HIT reads 0 ns.
+     - minor
+     - CODE is taken at READY's rising edge. The dead time runs from HIT to the READY rise that follows READY's fall.
+     - conv bench (``dead_time_ns``) and its post-processing tests.
+   * - DR8
+     - A comparator that never reports CAP above VSTART leaves a 127-cycle discharge that drags CAP toward 0 V and rails the buffer.
+     - minor
+     - The discharge aborts to RESET with CODE = 127 when no report of above comes within its first 3 cycles.
+     - Icarus test of the control logic (``make test-rtl``). The whole-circuit run with the comparator input held is not built yet.
+   * - DR9
+     - The logic's power was budgeted at half its cost. A dfxtp_1 takes about 10 uW at 250 MHz from the clock alone.
+     - minor
+     - The logic is budgeted at 350 uW. Clock gating of the counter and the comparator synchroniser is the lever if margin runs short.
+     - power bench (synthesised logic as kit cells, combined with the whole circuit by the measured busy fraction).
+   * - R2.1
+     - Slow devices do not come with high MIM capacitance only. At ss, 1.62 V and -40 C with the capacitance 14 % low, an 8 ns charge plus the synchroniser's 0.5 ns reaches about 0.85 V, and the buffer's tail leaves saturation. The sweeps stopped at 0.75 V.
+     - serious
+     - The buffer and both currents are budgeted and swept to 0.85 V at ss.
+     - mirror bench (``if_change_pct``, ``is_change_pct``) and stability bench (``tracking_error_mv``) over 0.30 to 0.85 V.
