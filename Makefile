@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test test-python test-rtl synth signoff convert clean
+.PHONY: all rtl test test-python test-rtl logic-reset synth signoff convert clean
 
 all: rtl
 
@@ -25,6 +25,11 @@ test-rtl: rtl
 	  vvp -n build/rtl/$$name.vvp | tee build/rtl/$$name.log; \
 	  grep -qx "$$figure = 0" build/rtl/$$name.log; \
 	done
+
+logic-reset:
+	@out=$${SIGNOFF_DIR:-build/rtl}; mkdir -p $$out; \
+	iverilog -g2012 -Wall -o $$out/mustra_ctrl_reset_tb.vvp rtl/mustra_ctrl.sv tests/rtl/mustra_ctrl_reset_tb.sv; \
+	vvp -n $$out/mustra_ctrl_reset_tb.vvp
 
 synth:
 	mkdir -p build/synth
