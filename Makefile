@@ -39,7 +39,7 @@ signoff: rtl
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 convert: rtl
-	signoff sim signoff/mustra.toml conv --corner tt
+	signoff sim signoff/mustra.toml conv --corner tt --samples 0
 
 clean:
 	rm -rf build

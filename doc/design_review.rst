@@ -60,5 +60,5 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - R2.1
      - Slow devices do not come with high MIM capacitance only. At ss, 1.62 V and -40 C with the capacitance 14 % low, an 8 ns charge plus the synchroniser's 0.5 ns reaches about 0.85 V, and the buffer's tail leaves saturation. The sweeps stopped at 0.75 V.
      - serious
-     - The buffer and both currents are budgeted and swept to 0.85 V at ss.
-     - mirror bench (``if_change_pct``, ``is_change_pct``) and stability bench (``tracking_error_mv``) over 0.30 to 0.85 V.
+     - The buffer and both currents are budgeted and swept to 0.85 V at ss. The sign-off configuration adds a corner, ss_lowcap, with slow devices at 1.62 V and -40 C and low MIM capacitance, so every row is also judged there.
+     - mirror bench (``if_change_pct``, ``is_change_pct``) and stability bench (``tracking_error_mv``) over 0.30 to 0.85 V; conv bench at ss_lowcap. The RTL has no setup or clock-to-output time, so the whole-circuit run's longest charge is 7.995 ns, and the 0.5 ns beyond it is covered by the block sweeps only.
