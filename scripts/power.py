@@ -13,6 +13,7 @@ PERIOD_NS = 4.0
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLY_PINS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 CODE_VECTORS = [f"v(code{bit})" for bit in range(6, -1, -1)]
+PHY_LOADS = "\n".join(f"c{net} {net} 0 10f" for net in ["ready"] + [f"code{bit}" for bit in range(6, -1, -1)])
 OVERFLOW = 127
 LEAF_CELLS = ["mustra_bias", "mustra_core", "mustra_buffer", "mustra_comparator", "mustra_drive"]
 
@@ -267,14 +268,7 @@ xctrl vpwr 0 clk rst_n hit comp chg dis rstc ready code6 code5 code4 code3 code2
 cchg chg 0 10f
 cdis dis 0 10f
 crstc rstc 0 10f
-cready ready 0 10f
-ccode6 code6 0 10f
-ccode5 code5 0 10f
-ccode4 code4 0 10f
-ccode3 code3 0 10f
-ccode2 code2 0 10f
-ccode1 code1 0 10f
-ccode0 code0 0 10f
+{phy_loads}
 
 .save i(vdd) v(ready) v(dis) v(xctrl.count_0)
 .tran 100p {stop}n
@@ -299,7 +293,7 @@ def logic_power(work, header, vdd):
         clock_delay=PERIOD_NS / 2 - 0.03, reset=LOGIC_RESET_NS, reset_end=LOGIC_RESET_NS + 0.06,
         hit=LOGIC_HIT_NS, hit_rise=LOGIC_HIT_NS + 0.06, hit_fall=LOGIC_HIT_NS + 2,
         hit_end=LOGIC_HIT_NS + 2.06, comp=LOGIC_HIT_NS + 1.7, comp_rise=LOGIC_HIT_NS + 1.76,
-        stop=LOGIC_STOP_NS, data=work / "logic.data")
+        stop=LOGIC_STOP_NS, data=work / "logic.data", phy_loads=PHY_LOADS)
     seconds = simulate(work, "logic", deck)
 
     names = ["i(vdd)", "v(ready)", "v(dis)", "v(xctrl.count_0)"]
@@ -351,14 +345,7 @@ rhit hit_source hit 50
 xtop vdd 0 clk rst_n hit iref vstart ready code6 code5 code4 code3 code2 code1 code0 mustra_top
 
 * register of the PHY
-cready ready 0 10f
-ccode6 code6 0 10f
-ccode5 code5 0 10f
-ccode4 code4 0 10f
-ccode3 code3 0 10f
-ccode2 code2 0 10f
-ccode1 code1 0 10f
-ccode0 code0 0 10f
+{phy_loads}
 
 .save i(vdd) v(ready) {codes}
 .tran 100p {stop}n
@@ -403,7 +390,7 @@ def analog_power(work, header, netlist, vdd):
     deck = TOP_DECK.format(
         header=header, netlist=netlist, top=top, clock_delay=PERIOD_NS / 2 - 0.03,
         reset=TOP_RESET_NS, reset_end=TOP_RESET_NS + 0.06, hits=hit_pwl(TOP_HITS_NS),
-        stop=TOP_STOP_NS, data=work / "top.data", codes=" ".join(CODE_VECTORS))
+        stop=TOP_STOP_NS, data=work / "top.data", codes=" ".join(CODE_VECTORS), phy_loads=PHY_LOADS)
     seconds = simulate(work, "top", deck)
 
     wave = read_columns(work / "top.data", ["i(vdd)", "v(ready)"] + CODE_VECTORS)
