@@ -13,6 +13,7 @@ XRF IREF VGN VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
 * every sink below is made of unit fingers, because a wide device has another threshold
 * and does not follow the unit ratio
+* none of them sets the fast-to-slow ratio, so m serves here; its one shared draw overstates their spread
 
 * pmos feed for vcn
 XNP PB VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1 m=4

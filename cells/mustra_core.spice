@@ -162,6 +162,7 @@ XF127 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 
 
 * fast cascodes
 * 1 um fingers as in the diode cascode, at the same current density
+* a cascode's mismatch drops out of the ratio, so m serves here
 XFC0 FS VCP FD0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1 m=8
 XFC1 FS VCP FD1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1 m=8
 XFC2 FS VCP FD2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1 m=8

@@ -13,6 +13,7 @@ Cicmp_wire ICMP VSS 20f
 
 * logic from its rtl
 * every bridge decides at vdd/2 exactly, because an unknown band clocks the rtl twice on one edge
+* adc_bridge and d_cosim have no load parameter, so their analogue load is the net's own capacitance
 aadc [CLK RST_N HIT COMP] [d_clk d_rst_n d_hit d_comp] mustra_adc
 actrl [d_clk d_rst_n d_hit d_comp] [d_chg d_dis d_rstc_b d_ready d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] null mustra_logic
 adac [d_chg d_dis d_rstc_b d_ready d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]

@@ -31,7 +31,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - Long-channel pfet_01v8 has a threshold near 1.17 V at ss and -40 C, so a cascoded PMOS mirror with a cascoded NMOS transfer leg runs out of headroom, and the fast current falls 7 to 17 %.
      - serious
      - pfet_01v8_lvt cascodes on the fast array, uncascoded NMOS transfer units.
-     - mirror bench, compliance of both currents over 0.30 to 0.85 V, run at ss by hand (signoff runs the bench at tt only); ``bin_width`` at ss.
+     - mirror bench, compliance of both currents over 0.30 to 0.85 V, run at ss with ``signoff sim`` because signoff runs the bench at tt only. At ss (nominal) I_F changed by 0.022 % and I_S by 0.48 % over that range, and the ratio was 31.78. ``bin_width`` at ss and ss_lowcap (125 ps).
    * - DR5
      - A unit's current spread is (2/V_ov) times its threshold spread. With the kit's constants, 6 and 10 um2 units give a ratio spread of 1.40 %.
      - serious

@@ -37,6 +37,8 @@ Every figure below is from the schematic with junction areas and estimated wire 
 | input-referred time noise (stretch) | 20 ps | 8.3 ps | 7.8 ps | 9.0 ps | | | noise, .noise estimate |
 | logic outputs unknown after reset | 0 | 0 | | | | | logic (Icarus) |
 
+The whole sign-off, `signoff run signoff/mustra.toml` as `.ci/run` calls it on a clean clone, gave the same figures for every row it judges and ended SIGNOFF OPEN, with the open rows below.
+
 The power figure combines 0.234 mW of analogue power from a 2 us whole-circuit run, 0.168 mW of logic power when idle and 0.232 mW when counting (the logic synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists), weighted by the measured busy fraction of 0.208. A whole-circuit conversion run takes about 80 to 90 s of ngspice analysis time at every corner.
 
 The rows for DNL, INL and the model's agreement, the logic bench around the model and the flow's slack and routing are not built yet. They stand in `signoff/pending` with the other open parts.
