@@ -13,12 +13,20 @@ XRF IREF VGN VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
 * every sink below is made of unit fingers, because a wide device has another threshold
 * and does not follow the unit ratio
-* none of them sets the fast-to-slow ratio, so m serves here; its one shared draw overstates their spread
 
 * pmos feed for vcn
-XNP PB VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1 m=4
-XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1 m=4
-XPN VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1 m=4
+XNP0 PB VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XNP1 PB VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XNP2 PB VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XNP3 PB VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XPB0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XPB1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XPB2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XPB3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XPN0 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XPN1 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XPN2 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XPN3 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 
 * vcn diode
 * puts the slow units at about 0.37 V, past the knee of their output curve
@@ -26,11 +34,44 @@ XVCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.4 p
 
 * vcp diode
 * leaves the fast units 0.15 V and their cascodes 0.1 V over vdsat at ss with cap at 0.85 V
-XNC VCP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1 m=4
+XNC0 VCP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XNC1 VCP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XNC2 VCP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XNC3 VCP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 XVCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6 nf=1
 
 * amplifier bias sinks, 16 units each
-XIB IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1 m=16
-XIC ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1 m=16
+XIB0 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB1 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB2 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB3 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB4 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB5 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB6 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB7 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB8 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB9 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB10 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB11 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB12 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB13 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB14 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIB15 IBUF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC0 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC1 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC2 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC3 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC4 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC5 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC6 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC7 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC8 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC9 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC10 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC11 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC12 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC13 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC14 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XIC15 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 
 .ends

@@ -29,7 +29,7 @@ Every figure below is from the schematic with junction areas and estimated wire 
 | bin width, T / (MAX - MIN) | 115 to 135 ps | 125 ps | 125 ps | 125 ps | 125 ps | before | conv, nominal |
 | codes at 4.005 and 7.995 ns (MIN, MAX) | | 37, 69 | 36, 68 | 37, 69 | 36, 68 | before | conv, nominal |
 | dead time, hit to READY, 8 ns charge | 340 ns | 304 ns | 300 ns | 304 ns | 300 ns | | conv, nominal |
-| fast-to-slow ratio, sigma / mean | 1.2 % | 0.48 % | | | | before | mirror, 30 samples |
+| fast-to-slow ratio, sigma / mean | 1.2 % | 0.71 % | | | | before | mirror, 30 samples |
 | fast-to-slow ratio, nominal | | 32.18 | 31.78 | 32.36 | 31.78 | before | mirror, nominal |
 | buffer phase margin, worst load | 60 deg | 74.9 deg | 84.7 deg | 65.2 deg | | | stability, nominal |
 | buffer tracking error, 0.30 to 0.85 V | | 2.2 mV | 2.4 mV | 2.9 mV | | | stability, nominal |
@@ -39,7 +39,7 @@ Every figure below is from the schematic with junction areas and estimated wire 
 
 The whole sign-off, `signoff run signoff/mustra.toml` as `.ci/run` calls it on a clean clone, gave the same figures for every row it judges and ended SIGNOFF OPEN, with the open rows below.
 
-The power figure combines 0.234 mW of analogue power from a 2 us whole-circuit run, 0.168 mW of logic power when idle and 0.232 mW when counting (the logic synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists), weighted by the measured busy fraction of 0.208. A whole-circuit conversion run takes about 80 to 90 s of ngspice analysis time at every corner.
+The power figure combines 0.234 mW of analogue power from a 2 us whole-circuit run, 0.168 mW of logic power when idle and 0.232 mW when counting (the logic synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists), weighted by the measured busy fraction of 0.208. A whole-circuit conversion run takes about 80 to 100 s of ngspice analysis time at every corner.
 
 The rows for DNL, INL and the model's agreement, the logic bench around the model and the flow's slack and routing are not built yet. They stand in `signoff/pending` with the other open parts.
 
