@@ -57,8 +57,6 @@ save v(hit) v(ready) v(xdut.chg) v(xdut.fcap_b) v(xdut.cap) v(code6) v(code5) v(
 tran 100p $&stop_time 0 100p
 rusage time > conv_cpu.txt
 meas tran cap_peak max v(xdut.cap)
-let cap_peak_v = cap_peak
-print cap_peak_v
 
 * one line a conversion, edge times after the hit because echo keeps six digits
 * an edge that was not found stays at -1, so it lands before its hit
