@@ -53,7 +53,7 @@ Ccode1 code1 0 10f
 Ccode0 code0 0 10f
 
 .control
-save v(hit) v(ready) v(xdut.chg) v(xdut.fcap_b) v(xdut.cap) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(hit) v(ready) v(xdut.chg) v(xdut.fcap_b) v(xdut.scap) v(xdut.comp) v(xdut.cap) v(vstart) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 100p $&stop_time 0 100p
 rusage time > conv_cpu.txt
 meas tran cap_peak max v(xdut.cap)
@@ -76,6 +76,14 @@ foreach k 1 2 3 4 5 6
   meas tran steer_start when v(xdut.fcap_b)=$&vth fall=1 td=$&window_open
   meas tran steer_end when v(xdut.fcap_b)=$&vth rise=1 td=$&hit_time
   meas tran ready_fall when v(ready)=$&vth fall=1 td=$&hit_time
+  let slow_start = -1
+  let trip = -1
+  let cap_at_trip = -1
+  let start_at_trip = -1
+  meas tran slow_start when v(xdut.scap)=$&vth rise=1 td=$&hit_time
+  meas tran trip when v(xdut.comp)=$&vth fall=1 td=$&slow_start
+  meas tran cap_at_trip find v(xdut.cap) at=$&trip
+  meas tran start_at_trip find v(vstart) at=$&trip
   meas tran ready_rise when v(ready)=$&vth rise=1 td=$&ready_fall
   let sample_time = ready_rise + 1n
   let bit6 = -1
@@ -98,7 +106,10 @@ foreach k 1 2 3 4 5 6
   let rise_after_hit = ready_rise - hit_time
   let steer_start_after_hit = steer_start - hit_time
   let steer_end_after_hit = steer_end - hit_time
-  echo "conversion $k $&delta $&hit_time $&start_after_hit $&end_after_hit $&fall_after_hit $&rise_after_hit $&steer_start_after_hit $&steer_end_after_hit $&vth $&bit6 $&bit5 $&bit4 $&bit3 $&bit2 $&bit1 $&bit0" >> conv_events.txt
+  let slow_start_after_hit = slow_start - hit_time
+  let trip_after_hit = trip - hit_time
+  let trip_level = cap_at_trip - start_at_trip
+  echo "conversion $k $&delta $&hit_time $&start_after_hit $&end_after_hit $&fall_after_hit $&rise_after_hit $&steer_start_after_hit $&steer_end_after_hit $&vth $&bit6 $&bit5 $&bit4 $&bit3 $&bit2 $&bit1 $&bit0 $&slow_start_after_hit $&trip_after_hit $&trip_level" >> conv_events.txt
 end
 .endc
 

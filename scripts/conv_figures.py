@@ -10,7 +10,7 @@ from calibration import Calibration  # noqa: E402
 
 CONVERSIONS = 6
 WINDOW_TOLERANCE = 1e-12
-FIELDS = 17
+FIELDS = 20
 
 
 @dataclass
@@ -25,6 +25,9 @@ class Conversion:
     steer_start: float
     steer_end: float
     code: int
+    slow_start: float
+    trip: float
+    trip_level: float
 
     @property
     def complete(self):
@@ -43,6 +46,16 @@ class Conversion:
     def steer_offset(self):
         return (self.steer_end - self.steer_start) - self.delta
 
+    @property
+    def tripped(self):
+        return (self.hit < self.steer_start < self.steer_end
+                and self.steer_start < self.slow_start < self.trip)
+
+    @property
+    def stretch(self):
+        """Discharge time to the comparator's trip over the steered charge window."""
+        return (self.trip - self.slow_start) / (self.steer_end - self.steer_start)
+
 
 def parse_events(path):
     """Read the bench's event file, whose edge times count from each hit;
@@ -60,15 +73,18 @@ def parse_events(path):
                 values = [float(word) for word in words[2:]]
                 index = int(words[1])
                 delta, hit, start, end, fall, rise, steer_start, steer_end, threshold = values[:9]
-                start, end, fall, rise, steer_start, steer_end = (
-                    hit + after for after in (start, end, fall, rise, steer_start, steer_end))
-                bits = values[9:]
+                bits = values[9:16]
+                slow_start, trip, trip_level = values[16:]
+                start, end, fall, rise, steer_start, steer_end, slow_start, trip = (
+                    hit + after for after in (start, end, fall, rise, steer_start, steer_end,
+                                              slow_start, trip))
                 if any(bit < 0 for bit in bits):
                     code = -1
                 else:
                     code = sum((1 << (6 - position)) for position, bit in enumerate(bits) if bit > threshold)
                 conversions[index] = Conversion(index, delta, hit, start, end, fall, rise,
-                                                steer_start, steer_end, code)
+                                                steer_start, steer_end, code,
+                                                slow_start, trip, trip_level)
             else:
                 raise ValueError(f"{path}:{number}: unreadable line: {line.strip()!r}")
     if period is None:
@@ -116,8 +132,18 @@ def figures(period, conversions):
             result["steer_window_offset_ps"] = centre * 1e12
             result["steer_window_spread_ps"] = max(abs(o - centre) for o in steered) * 1e12
 
+    # analogue stretch, which the whole codes of MAX - MIN can't resolve
+    for conversion in conversions:
+        if conversion.complete and conversion.tripped:
+            result[f"stretch_{conversion.index}"] = conversion.stretch
+            result[f"trip_mv_{conversion.index}"] = conversion.trip_level * 1e3
+
     by_delta = sorted(conversions, key=lambda c: c.delta)
     shortest, longest = by_delta[0], by_delta[-1]
+    if all(c.complete and c.tripped for c in (shortest, longest)):
+        discharge = [(c.trip - c.slow_start) for c in (shortest, longest)]
+        charge = [(c.steer_end - c.steer_start) for c in (shortest, longest)]
+        result["stretch_slope"] = (discharge[1] - discharge[0]) / (charge[1] - charge[0])
     if longest.complete:
         result["dead_time_ns"] = (longest.ready_rise - longest.hit) * 1e9
 

@@ -8,9 +8,11 @@ DELTAS = [4.005e-9, 7.995e-9, 4.8e-9, 5.6e-9, 6.4e-9, 7.2e-9]
 CODES = [34, 66, 40, 47, 53, 60]
 
 
-def event_lines(codes=CODES, deltas=DELTAS, dead_times=None, swap_charge=(), window_skew=None):
+def event_lines(codes=CODES, deltas=DELTAS, dead_times=None, swap_charge=(), window_skew=None,
+                stretches=None, swap_trip=()):
     dead_times = dead_times or [200e-9, 300e-9, 200e-9, 200e-9, 200e-9, 200e-9]
     window_skew = window_skew or {}
+    stretches = stretches or {}
     lines = [f"period {PERIOD:e}"]
     for index, (code, delta, dead) in enumerate(zip(codes, deltas, dead_times), 1):
         hit = 49e-9 + (index - 1) * 380e-9 - delta
@@ -22,7 +24,12 @@ def event_lines(codes=CODES, deltas=DELTAS, dead_times=None, swap_charge=(), win
         rise = hit + dead
         bits = [1.8 if code >> (6 - position) & 1 else 0.0 for position in range(7)]
         steer = [start - hit + 40e-12, end - hit + 45e-12]
-        values = [delta, hit, start - hit, end - hit, fall - hit, rise - hit] + steer + [0.9] + bits
+        slow_start = steer[1] + 0.3e-9
+        trip = slow_start + stretches.get(index, 32.0) * (steer[1] - steer[0]) + 2e-9
+        if index in swap_trip:
+            slow_start, trip = trip, slow_start
+        values = ([delta, hit, start - hit, end - hit, fall - hit, rise - hit] + steer + [0.9] + bits
+                  + [slow_start, trip, 0.015 + 0.001 * index])
         lines.append("conversion " + str(index) + " " + " ".join(f"{v:.9e}" for v in values))
     return lines
 
@@ -44,6 +51,32 @@ def test_ideal_converter(tmp_path):
     assert result["charge_window_spread_ps"] == pytest.approx(0.0, abs=1e-3)
     assert result["steer_window_offset_ps"] == pytest.approx(205.0, abs=1e-3)
     assert [result[f"code_{k}"] for k in range(1, 7)] == CODES
+
+
+def test_stretch_of_each_conversion(tmp_path):
+    result = run(tmp_path, event_lines(stretches={3: 31.0, 4: 33.0}))
+    windows = [delta + 0.205e-9 for delta in DELTAS]
+    for index, stretch in [(1, 32.0), (3, 31.0), (4, 33.0)]:
+        expected = stretch + 2e-9 / windows[index - 1]
+        assert result[f"stretch_{index}"] == pytest.approx(expected, rel=1e-6)
+    assert result["trip_mv_5"] == pytest.approx(20.0, abs=1e-6)
+    # the comparator delay is common, so the slope between the end conversions is the stretch alone
+    assert result["stretch_slope"] == pytest.approx(32.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("stretches, slope", [
+    ({1: 31.5}, (32.0 * 8.2 - 31.5 * 4.21) / 3.99),
+    ({2: 31.5}, (31.5 * 8.2 - 32.0 * 4.21) / 3.99),
+])
+def test_stretch_slope_in_either_order(tmp_path, stretches, slope):
+    result = run(tmp_path, event_lines(stretches=stretches))
+    assert result["stretch_slope"] == pytest.approx(slope, rel=1e-6)
+
+
+def test_swapped_trip_gives_no_stretch(tmp_path):
+    result = run(tmp_path, event_lines(swap_trip=(2,)))
+    assert "stretch_2" not in result and "stretch_slope" not in result
+    assert "stretch_1" in result
 
 
 def test_dead_time_is_the_longest_charge_not_the_largest_value(tmp_path):
