@@ -195,12 +195,4 @@ XC31 CAP VSS sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 XC32 CAP VSS sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 XC33 CAP VSS sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 
-* wire estimates
-* plain capacitors for routing until the core is drawn, about 0.1 fF per um of metal
-CWGP VGP VSS 60f
-CWCP VCP VSS 40f
-CWGN VGN VSS 30f
-CWCAP CAP VSS 20f
-CWDUMP DUMP VSS 20f
-
 .ends
