@@ -51,7 +51,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - A comparator that never reports CAP above VSTART leaves a 127-cycle discharge that drags CAP toward 0 V and rails the buffer.
      - minor
      - The discharge aborts to RESET with CODE = 127 when no report of above comes within its first 3 cycles.
-     - Icarus test of the control logic (``make test-rtl``). The whole-circuit run with the comparator input held is not built yet.
+     - Icarus test of the control logic (``make test-rtl``), and the held bench: the whole circuit on transistors with the comparator input held 50 mV below VSTART must give CODE 127 after at most 3 discharge cycles and raise READY again (rows ``held_code``, ``held_cycles`` and ``held_ready`` at every corner). At tt the discharge lasted 3 cycles and READY rose 28 ns after its fall (``signoff sim signoff/mustra.toml held --corner tt``, schematic core).
    * - DR9
      - The logic's power was budgeted at half its cost. A dfxtp_1 takes about 10 uW at 250 MHz from the clock alone.
      - minor
@@ -62,3 +62,18 @@ The plan was reviewed before design work started, and a second reading of the pl
      - serious
      - The buffer and both currents are budgeted and swept to 0.85 V at ss. The sign-off configuration adds a corner, ss_lowcap, with slow devices at 1.62 V and -40 C and low MIM capacitance, so every row is also judged there.
      - mirror bench (``if_change_pct``, ``is_change_pct``) and stability bench (``tracking_error_mv``) over 0.30 to 0.85 V; conv bench at ss_lowcap. The RTL has no setup or clock-to-output time, so the whole-circuit run's longest charge is 7.995 ns, and the 0.5 ns beyond it is covered by the block sweeps only.
+   * - DR12
+     - Supply and temperature move with ``signoff sim --at``, but res and cap are corner keys that it refuses, so the passives could not be crossed against the transistors. Two more corners in the sign-off configuration would have run every row and fault in CI.
+     - serious
+     - The crossed runs use a scratch configuration under ``build/`` that includes the sign-off configuration and adds the crossed corners. They run outside CI.
+     - ``make crossed``, with its figures recorded in ``doc/crossed-corners.md``.
+   * - DR14
+     - The stability bench held the comparator's 8.3 us delay and hysteresis transient. With the drawn core and its bias in the deck, one run would take about 210 s, at every corner and again under the Miller-cap fault.
+     - serious
+     - The comparator transient is a bench of its own (``comparator``), run with ``signoff sim``. The stability bench keeps the AC loop gain, the tracking sweep and the charge transient, with the core as the buffer's load.
+     - CPU time printed by the stability, comparator and conv benches.
+   * - DR15
+     - The bin width is the period over MAX - MIN with whole codes, so it can only read 121, 125 or 129 ps and hides a ratio error of up to 3 %.
+     - serious
+     - The conv bench also prints the analogue stretch of every conversion, the discharge time from the slow switch to the comparator's trip over the steered charge window (``stretch_1`` to ``stretch_6``), and the slope between the two end conversions (``stretch_slope``), which the comparator delay does not enter. The core's own configuration holds the stretch of the drawn core alone (``stretch_bin``).
+     - conv bench at every corner; stretch bench of the core configuration.
