@@ -1,68 +1,99 @@
-* mustra buffer loop stability and tracking, comparator delay and hysteresis
+Mustra buffer loop stability, tracking and DUMP during the charge, on the core
 
-.param iload=48.4u vcap=0.55
+.include ../cells/mustra_bias.spice
+.include ../cells/mustra_core.spice
+.include ../cells/mustra_buffer.spice
+.include ../cells/mustra_comparator.spice
 
-* supplies, separate so that each block's current can be read
-vdd vdd 0 {vdd}
-vddbuf vddbuf 0 {vdd}
-vddcmp vddcmp 0 {vdd}
+* switch gates are set by alter for the ac and dc analyses
+* the transient gates overlap by 130 ps, as the drive makes them, so that no source floats
+.param edge=50p overlap=130p start=20n charge=8n stop_time=45n
+.param charge_end={start+charge}
+.csparam vth={vdd/2} vdd_value={vdd} start={start} charge={charge} stop_time={stop_time}
 
-* bias currents from the bias block, as sinks with a finite output resistance
-ibuf ibuf 0 6.25u
-rbuf ibuf 0 20meg
-icmp icmp 0 6.25u
-rcmp icmp 0 20meg
+* supplies, the buffer on its own so that its current can be read
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.2
+vbuffer vdd_buffer 0 {vdd}
+rbuffer vdd_buffer vdd_buf 0.2
 
-* buffer under test
-* cap is driven through 1 kohm onto the 1 pF integrating capacitor
-vcap capsrc 0 dc {vcap} ac 1 pwl(0 {vcap} 20n {vcap} 28n {vcap+0.4} 29n {vcap+0.4} 39n {vcap+0.3844})
-rcap capsrc cap 1k
-ccap cap 0 1p
-xbuffer vddbuf 0 cap dump ibuf mustra_buffer
+* references
+iref vdd iref 1.5625u
+riref vdd iref 1G
+ciref iref 0 1p
+vstart_source vstart_source 0 0.35
+rstart vstart_source vstart 200
+cstart vstart 0 10p
 
-* dump load
-* the dumped currents as a current source with 5 Mohm of output resistance, and 150 fF for
-* the steering switch drains and the route to the core
-iload 0 dump dc {iload} pwl(0 48.4u 19.95n 48.4u 20.05n -1.5625u 27.95n -1.5625u 28.05n 50u)
-rload dump 0 5meg
-cdump dump 0 150f
+* switch gates
+* idle with the reset switch closed until start, one 8 ns charge, then the discharge
+vfcap fcap_source 0 dc {vdd} pwl(0 {vdd} {start-edge/2} {vdd} {start+edge/2} 0
++ {charge_end+overlap-edge/2} 0 {charge_end+overlap+edge/2} {vdd})
+rfcap fcap_source fcap_b 500
+vfdump fdump_source 0 dc 0 pwl(0 0 {start+overlap-edge/2} 0 {start+overlap+edge/2} {vdd}
++ {charge_end-edge/2} {vdd} {charge_end+edge/2} 0)
+rfdump fdump_source fdump_b 500
+vscap scap_source 0 dc 0 pwl(0 0 {charge_end-edge/2} 0 {charge_end+edge/2} {vdd})
+rscap scap_source scap 500
+vsdump sdump_source 0 dc {vdd} pwl(0 {vdd} {charge_end+overlap-edge/2} {vdd} {charge_end+overlap+edge/2} 0)
+rsdump sdump_source sdump 500
+vrst rst_source 0 dc {vdd} pwl(0 {vdd} {start-edge/2} {vdd} {start+edge/2} 0)
+rrst rst_source rst 500
 
-* comparator under test
-* a charge and the slow discharge through vstart, then a triangle of +-30 mV at 0.015 mV/ns
-* for the hysteresis, slow enough that the lag of the second stage adds only about 0.5 mV
-vramp rampsrc 0 pwl(0 0.35 5n 0.35 13n 0.75 269n 0.35 295n 0.3094 300n 0.32 4300n 0.38 8300n 0.32)
-rramp rampsrc inp 1k
-cinp inp 0 1p
-vstart startsrc 0 0.35
-rstart startsrc vstart 1k
-cstart vstart 0 1p
-xcomparator vddcmp 0 inp vstart comp icmp mustra_comparator
-* logic input and route estimate
+* cap hold
+* 1 GH sets cap's operating point and leaves it floating above a few hz, as the core does.
+* Its current does not change measurably in the transient.
+vcap cap_source 0 dc 0.35
+lcap cap_source cap 1G
+
+* loop break at the buffer's feedback wire
+* rfb in the buffer is opened for the ac analysis, lbreak carries the operating point to the
+* pair's gate, and cbreak drives it. Outside the ac analysis cbreak is made negligible.
+lbreak dump xbuffer.fb 1G
+cbreak xbuffer.fb break_source 1
+vbreak break_source 0 dc 0 ac 1
+
+* core with its bias and the buffer
+xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
+xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
+xbuffer vdd_buf 0 cap dump ibuf mustra_buffer
+cibuf ibuf 0 20f
+cicmp icmp 0 20f
+
+* comparator on cap, as in the whole circuit
+xcomparator vdd 0 cap vstart comp icmp mustra_comparator
 ccomp comp 0 5f
 
 .control
 set noaskquit
 set failures = 0
 
-* loop gain from the closed loop
-* the feedback of a unity-gain buffer is the output node itself, so the loop gain is read as
-* v(dump)/(v(cap)-v(dump)), which is the return ratio when the pair's common-mode gain is small
-set index = 0
-foreach load 48.4u -1.5625u 50u
-  alterparam iload = $load
-  if $index = 0
-    set state = idle
+* loop gain with the loop broken at the pair's feedback gate
+* idle has the reset switch closed and cap at vstart, the other loads hold cap near mid-swing
+let rfb_value = @r.xbuffer.rfb[resistance]
+alter @r.xbuffer.rfb[resistance] = 1e12
+set state = ( idle charge discharge )
+foreach slot 1 2 3
+  alter vfcap dc = $&vdd_value
+  alter vfdump dc = 0
+  alter vscap dc = 0
+  alter vsdump dc = $&vdd_value
+  alter vrst dc = 0
+  alter vcap dc = 0.55
+  if $slot = 1
+    alter vrst dc = $&vdd_value
+    alter vcap dc = 0.35
   end
-  if $index = 1
-    set state = charge
+  if $slot = 2
+    alter vfcap dc = 0
+    alter vfdump dc = $&vdd_value
   end
-  if $index = 2
-    set state = discharge
+  if $slot = 3
+    alter vscap dc = $&vdd_value
+    alter vsdump dc = 0
   end
-  set index = "$index + 1"
-  reset
-  ac dec 50 1k 10g
-  let loop = v(dump)/(v(cap)-v(dump))
+  ac dec 50 100k 10g
+  let loop = -v(dump)/v(xbuffer.fb)
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
   let ugf = -1
@@ -73,20 +104,35 @@ foreach load 48.4u -1.5625u 50u
     set failures = "$failures + 1"
   end
   let pm = 180 + phase_ugf
+  if pm gt 180
+    let pm = pm - 360
+  end
   let ugf_mhz = ugf/1e6
-  set pm_$state = $&pm
-  set ugf_$state = $&ugf_mhz
-  echo "pm_{$state}_deg = $&pm"
-  echo "unity_gain_{$state}_mhz = $&ugf_mhz"
+  set pm_$state[$slot] = $&pm
+  echo "pm_{$state[$slot]}_deg = $&pm"
+  echo "unity_gain_{$state[$slot]}_mhz = $&ugf_mhz"
 end
 
-* tracking over the swing, each load
+* tracking over the swing, each load, reset switch open
 set tracking85 = 0
 set tracking75 = 0
-foreach load 48.4u -1.5625u 50u
-  alterparam iload = $load
-  reset
-  dc vcap 0.30 0.85 0.005
+alter @r.xbuffer.rfb[resistance] = $&rfb_value
+alter cbreak 1e-21
+alter vrst dc = 0
+foreach slot 1 2 3
+  alter vfcap dc = $&vdd_value
+  alter vfdump dc = 0
+  alter vscap dc = 0
+  alter vsdump dc = $&vdd_value
+  if $slot = 2
+    alter vfcap dc = 0
+    alter vfdump dc = $&vdd_value
+  end
+  if $slot = 3
+    alter vscap dc = $&vdd_value
+    alter vsdump dc = 0
+  end
+  dc vcap 0.30 0.85 0.01
   let error = abs(v(dump)-v(cap))*1000
   let error85 = -1
   let error75 = -1
@@ -106,55 +152,57 @@ echo "tracking_error_mv = $tracking85"
 echo "tracking_error_075_mv = $tracking75"
 
 * dump during a charge
-* the fast current leaves dump at 20 ns while cap ramps 0.4 V in 8 ns, and returns at 28 ns
-* together with the slow current, which then leaves dump for cap
-alterparam vcap = 0.35
-reset
-tran 10p 45n
+* cap is left to the core: the fast current ramps it from vstart for 8 ns, then the slow
+* current takes over. The lag at the end of a 4 ns charge is read 4 ns into this one.
+alter vfcap dc = $&vdd_value
+alter vfdump dc = 0
+alter vscap dc = 0
+alter vsdump dc = $&vdd_value
+alter vrst dc = $&vdd_value
+alter vcap dc = 0.35
+save v(cap) v(dump) v(fcap_b) v(fdump_b) i(vbuffer)
+tran 10p $&stop_time 0 20p
 let lag = (v(dump)-v(cap))*1000
-let supply = -i(vddbuf)*1e6
+let supply = -i(vbuffer)*1e6
+let steer_on = -1
+let steer_off = -1
+meas tran steer_on when v(fcap_b)=$&vth fall=1
+meas tran steer_off when v(fdump_b)=$&vth fall=1 td=$&steer_on
+if steer_on lt 0 or steer_off lt steer_on
+  set failures = "$failures + 1"
+  let steer_on = start
+  let steer_off = start + charge
+end
+let short_end = steer_on + 4n
+let late = steer_off + 4n
+let settled = steer_off + 15n
 let dip = 1
+let lag_short = 1
 let lag_end = 1
 let peak = -1
 let lag_late = 1e3
 let buffer_current = -1
-meas tran dip min lag from=20n to=28n
-meas tran lag_end find lag at=27.9n
-meas tran peak max lag from=28n to=45n
-meas tran lag_late max lag from=32n to=45n
-meas tran buffer_current avg supply from=10n to=19n
-if dip gt 0 or lag_end gt 0 or peak lt 0 or lag_late gt 999 or buffer_current lt 0
+let cap_end = -1
+meas tran dip min lag from=$&steer_on to=$&steer_off
+meas tran lag_short find lag at=$&short_end
+meas tran lag_end find lag at=$&steer_off
+meas tran peak max lag from=$&steer_off to=$&settled
+meas tran lag_late max lag from=$&late to=$&settled
+meas tran buffer_current avg supply from=5n to=19n
+meas tran cap_end find v(cap) at=$&steer_off
+if dip gt 0 or lag_short gt 999 or lag_end gt 999 or peak lt 0 or lag_late gt 999 or buffer_current lt 0 or cap_end lt 0
   set failures = "$failures + 1"
 end
 echo "dump_dip_charge_mv = $&dip"
+echo "dump_lag_4ns_charge_mv = $&lag_short"
 echo "dump_lag_end_charge_mv = $&lag_end"
 echo "dump_peak_after_charge_mv = $&peak"
 echo "dump_error_4ns_after_mv = $&lag_late"
+echo "cap_end_charge_v = $&cap_end"
 echo "buffer_current_ua = $&buffer_current"
 
-* comparator delay on the slow ramp, hysteresis on the triangle, and its current
-tran 100p 8300n
-let t_cross = -1
-let t_out = -1
-let comparator_current = -1
-let v_up = -1
-let v_down = -1
-let supply = -i(vddcmp)*1e6
-meas tran t_cross when v(inp)=0.35 fall=1 td=20n
-meas tran t_out when v(comp)={vdd/2} fall=1 td=20n
-meas tran comparator_current avg supply from=100n to=250n
-meas tran v_up find v(inp) when v(comp)={vdd/2} rise=1 td=300n
-meas tran v_down find v(inp) when v(comp)={vdd/2} fall=1 td=4300n
-if t_cross lt 0 or t_out lt 0 or comparator_current lt 0 or v_up lt 0 or v_down lt 0
-  set failures = "$failures + 1"
-end
-let delay = (t_out-t_cross)*1e9
-let hysteresis = (v_up-v_down)*1000
-let threshold = ((v_up+v_down)/2-0.35)*1000
-echo "comparator_delay_ns = $&delay"
-echo "hysteresis_mv = $&hysteresis"
-echo "comparator_threshold_mv = $&threshold"
-echo "comparator_current_ua = $&comparator_current"
+rusage time > stability_cpu.txt
+shell sed -n s/^Total.analysis.time..seconds./analysis_cpu_s/p stability_cpu.txt
 
 * worst phase margin, printed only when every measure above succeeded
 let failures = $failures

@@ -13,7 +13,11 @@ XTAIL1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 * the wells sit at vdd on purpose. The body effect raises v_sg at low input, which keeps
 * the drains clear of the nmos load down to 0.30 V at ff.
 XINP X IN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-XINN D OUT TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XINN D FB TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+
+* feedback wire
+* a metal resistor, so that the stability bench can open the loop at the pair's gate
+RFB OUT FB sky130_fd_pr__res_generic_m1 w=0.5 l=1
 
 * first stage load
 * current density set so that x sits at the output gate voltage near 25 uA of sink
@@ -36,5 +40,11 @@ XPULL3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=
 XRZ X Z VSS sky130_fd_pr__res_high_po w=0.35 l=8
 * 0.13 pF
 XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* ramp feed-forward
+* the same 0.13 pF from the input into the diode side of the load. On a ramp its current is
+* mirrored onto x and carries the miller current, so the pair needs no input error to follow
+* the charge. Bottom plate on in, where the integrating capacitor swamps its parasitic.
+XCF D IN sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 .ends

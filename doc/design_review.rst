@@ -77,3 +77,13 @@ The plan was reviewed before design work started, and a second reading of the pl
      - serious
      - The conv bench also prints the analogue stretch of every conversion, the discharge time from the slow switch to the comparator's trip over the steered charge window (``stretch_1`` to ``stretch_6``), and the slope between the two end conversions (``stretch_slope``), which the comparator delay does not enter. The core's own configuration holds the stretch of the drawn core alone (``stretch_bin``).
      - conv bench at every corner; stretch bench of the core configuration.
+   * - DR16
+     - DUMP was not at CAP when the fast current switched. With the core as the buffer's load at tt, DUMP fell 97 mV when the fast current left it and lagged CAP by 86 mV through the ramp, and at ff it lagged by 87 to 104 mV. The fast source's drain then moved by the lag at each switch.
+     - serious
+     - The lag was the input error that the pair needed to carry the Miller current on the 50 mV/ns ramp. A second 0.13 pF MIM from the buffer input into the diode side of the first-stage load now supplies that current, so the lag at the end of an 8 ns charge is between -9.4 and +8.0 mV at tt, ss, ff, ss_lowcap and ff at 1.62 V, and the worst phase margin is 70.6 deg. The dip at the start of the charge is set by the sink's transconductance and is unchanged. It decays over the first 4 to 5 ns, so the lag at the end of a 4 ns charge is still -3 to -64 mV, against -84 to -104 mV before.
+     - stability bench with the drawn core as the load (``dump_lag_end_charge_mv``, ``dump_lag_4ns_charge_mv``) at every corner.
+   * - DR17
+     - The buffer's phase margin at ff, 1.62 V and 85 C was 64.1 deg in charge, close to the 60 deg limit, and the drawn core adds load.
+     - minor
+     - The crossed corners are run for every block, and the stability bench loads the buffer with the drawn core. With the feed-forward capacitor the margin there is 70.6 deg in charge.
+     - ``make crossed`` (``doc/crossed-corners.md``); stability row at every locked corner.
