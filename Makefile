@@ -1,10 +1,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := build/gds/mustra_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test test-python test-rtl logic-reset synth signoff convert clean
+.PHONY: all rtl gds layout-png test test-python test-rtl logic-reset synth signoff convert clean crossed mismatch
 
-all: rtl
+all: rtl gds
 
 rtl: build/rtl/mustra_ctrl_cosim.vvp
 
@@ -12,7 +14,17 @@ build/rtl/mustra_ctrl_cosim.vvp: rtl/mustra_ctrl.sv rtl/mustra_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-test: rtl test-python test-rtl signoff
+gds: $(GDS)
+
+$(GDS): layout/mustra_core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/mustra_core.py $@
+
+# the committed plot of the drawn core
+layout-png: $(GDS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py
+
+test: rtl gds test-python test-rtl signoff
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -35,7 +47,7 @@ synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
 
-signoff: rtl
+signoff: rtl gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 convert: rtl
@@ -43,3 +55,19 @@ convert: rtl
 
 clean:
 	rm -rf build
+
+crossed: rtl gds
+	$(PYTHON) scripts/crossed.py configure
+	xargs -P 3 -L 1 $(PYTHON) scripts/crossed.py run < build/crossed/runs.txt
+	$(PYTHON) scripts/crossed.py table
+
+# 30 samples of the conv bench take about 3 CPU-hours
+MISMATCH_JOBS ?= 5
+MISMATCH_OUT ?= build/signoff/mismatch_conv
+export MISMATCH_JOBS MISMATCH_OUT
+
+mismatch: rtl gds
+	@set -o pipefail; $(PYTHON) scripts/mismatch.py --state || exit 1; \
+	signoff sim signoff/mustra.toml conv --corner tt --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT) \
+	  | tee build/mismatch/signoff.log; status=$$?; \
+	$(PYTHON) scripts/mismatch.py || exit 1; exit $$status

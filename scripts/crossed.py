@@ -1,0 +1,423 @@
+"""Crossed corners: the scratch configuration, one signoff run per corner and bench, and the record."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "signoff/mustra.toml"
+LIMITS = "signoff/mustra.limits.toml"
+WORK = "build/crossed"
+SCRATCH = f"{WORK}/crossed.toml"
+LOGS = f"{WORK}/logs"
+RECORD = "doc/crossed-corners.md"
+
+# ss_lowcap is already a corner of the configuration
+CASES = [
+    ("ss_lowcap", "slow and cold, low MIM", None),
+    ("ff_hot_1v62", "fast and hot at 1.62 V",
+     {"process": "ff", "vdd": 1.62, "temp": 85, "res": "low", "cap": "low"}),
+    ("ss_hot_1v62", "slow and hot at 1.62 V",
+     {"process": "ss", "vdd": 1.62, "temp": 85, "res": "high", "cap": "high"}),
+    ("ff_cold_1v98", "fast and cold at 1.98 V",
+     {"process": "ff", "vdd": 1.98, "temp": -40, "res": "low", "cap": "low"}),
+    ("ss_lowrc", "slow devices, low passives",
+     {"process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"}),
+    ("ff_highrc", "fast devices, high passives",
+     {"process": "ff", "vdd": 1.98, "temp": 85, "res": "high", "cap": "high"}),
+]
+
+# longest first, so that the pool ends together
+BENCHES = ["conv", "stability", "comparator", "mirror", "noise"]
+
+COLUMNS = {
+    "mirror": [("ratio", "ratio"), ("if_change_pct", "I_F change (%)"),
+               ("is_change_pct", "I_S change (%)")],
+    "stability": [("pm_idle_deg", "PM idle (deg)"), ("pm_charge_deg", "PM charge (deg)"),
+                  ("pm_discharge_deg", "PM discharge (deg)"),
+                  ("tracking_error_mv", "tracking (mV)"),
+                  ("dump_dip_charge_mv", "DUMP dip (mV)"),
+                  ("dump_lag_end_charge_mv", "DUMP lag at end (mV)"),
+                  ("dump_peak_after_charge_mv", "DUMP peak after (mV)")],
+    "comparator": [("comparator_delay_ns", "delay (ns)"), ("hysteresis_mv", "hysteresis (mV)"),
+                   ("comparator_threshold_mv", "threshold (mV)")],
+    "noise": [("jitter_ps", "jitter (ps)"), ("jitter_comparator_ps", "comparator part (ps)")],
+    "conv": [("good_conversions", "good"), ("cal_error_lsb", "cal. error (LSB)"),
+             ("bin_ps", "bin (ps)"), ("dead_time_ns", "dead time (ns)"),
+             ("codes", "codes 1 to 6"), ("stretch_slope", "stretch slope"),
+             ("cap_peak", "CAP peak (V)")],
+}
+
+NOTES = {
+    "conv": "Codes 1 to 6 are the conversions at 4.005, 7.995, 4.8, 5.6, 6.4 and 7.2 ns, so MIN "
+            "and MAX come first. The stretch slope is the change of the discharge time to the "
+            "comparator's trip over the change of the charge window between the two end "
+            "conversions.",
+    "stability": "The phase margin is given for each load of the buffer (idle, charge and "
+                 "discharge). Tracking is the largest difference between DUMP and CAP over 0.30 "
+                 "to 0.85 V. The DUMP figures are DUMP less CAP during an 8 ns charge (its "
+                 "lowest value and its value at the end) and its highest value after the charge.",
+    "mirror": "Each change is the full spread of a current while CAP and DUMP move together over "
+              "0.30 to 0.85 V, relative to its value at mid-swing.",
+    "noise": "Input-referred rms time noise, an estimate from .noise, and the comparator's part "
+             "of it.",
+}
+
+# figures that the stability bench printed before the comparator left it
+OPTIONAL = {"stability": [("comparator_delay_ns", "comparator delay (ns)"),
+                          ("hysteresis_mv", "hysteresis (mV)")]}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+
+
+def load(path):
+    with open(os.path.join(ROOT, path), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def configured_benches():
+    names = {bench["name"] for bench in load(CONFIG).get("bench", [])}
+    return [name for name in BENCHES if name in names]
+
+
+def corner_settings():
+    settings = {}
+    for path in (LIMITS, CONFIG):
+        for corner in load(path).get("corner", []):
+            settings[corner["name"]] = corner
+    for name, _, added in CASES:
+        if added:
+            settings[name] = dict(added, name=name)
+    return settings
+
+
+def run_name(corner, bench):
+    return f"crossed_{corner}_{bench}"
+
+
+def run_folder(corner, bench):
+    return f"build/signoff/{run_name(corner, bench)}"
+
+
+def command(corner, bench):
+    return ["signoff", "sim", SCRATCH, bench, "--corner", corner, "--samples", "0",
+            "--out", run_folder(corner, bench)]
+
+
+def design_state():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                          capture_output=True, text=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, check=True,
+                            capture_output=True, text=True).stdout
+    changed = sorted(line[3:] for line in status.splitlines() if line[3:] and not line[3:].startswith("doc/"))
+    if changed:
+        return f"commit {head} with uncommitted changes ({', '.join(changed)})"
+    return f"commit {head}"
+
+
+def configure(_arguments):
+    lines = [f'include = "{CONFIG}"', ""]
+    for name, _, added in CASES:
+        if not added:
+            continue
+        lines.append("[[corner]]")
+        lines.append(f'name = "{name}"')
+        for key in ("process", "vdd", "temp", "res", "cap"):
+            value = added[key]
+            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+        lines.append("")
+    os.makedirs(os.path.join(ROOT, LOGS), exist_ok=True)
+    for stale in os.listdir(os.path.join(ROOT, LOGS)):
+        os.remove(os.path.join(ROOT, LOGS, stale))
+    with open(os.path.join(ROOT, SCRATCH), "w") as handle:
+        handle.write("\n".join(lines))
+    subprocess.run(["signoff", "validate", SCRATCH], cwd=ROOT, check=True)
+    with open(os.path.join(ROOT, WORK, "runs.txt"), "w") as handle:
+        for bench in configured_benches():
+            for name, _, _ in CASES:
+                handle.write(f"{name} {bench}\n")
+
+
+def run(arguments):
+    """One signoff run; its output, exit status and CPU time go to the log folder,
+    because signoff empties the run folder first."""
+    corner, bench = arguments.corner, arguments.bench
+    log = os.path.join(ROOT, LOGS, run_name(corner, bench))
+    with open(log + ".state", "w") as handle:
+        handle.write(design_state() + "\n")
+    with open(log + ".log", "w") as output:
+        status = subprocess.run(command(corner, bench), cwd=ROOT, stdout=output,
+                                stderr=subprocess.STDOUT).returncode
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log + ".status", "w") as handle:
+        handle.write(f"exit {status}\ncpu_s {usage.ru_utime + usage.ru_stime:.1f}\n")
+    print(f"{corner} {bench}: exit {status}, {usage.ru_utime + usage.ru_stime:.0f} s CPU", flush=True)
+
+
+def read_figures(folder, bench, corner):
+    """Every 'name = number' line of the deck's log and of its post-processing, the
+    post-processing last, so that its figures win."""
+    figures = {}
+    run = os.path.join(ROOT, folder, "spec", bench, corner)
+    for log in ("run.log", "post.log"):
+        path = os.path.join(run, log)
+        if not os.path.exists(path):
+            continue
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = re.match(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_rows(corner, bench):
+    """The rows that signoff judged in this run, as (name, status, text)."""
+    path = os.path.join(ROOT, LOGS, run_name(corner, bench) + ".log")
+    rows = []
+    if os.path.exists(path):
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = ROW_LINE.match(line.strip())
+                if match:
+                    rows.append(match.groups())
+    return rows
+
+
+def read_netlists(corner, bench):
+    """signoff's own account of which blocks were simulated as schematics."""
+    path = os.path.join(ROOT, LOGS, run_name(corner, bench) + ".log")
+    if os.path.exists(path):
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = re.match(r"^Not a sign-off\. (.*?); runs in ", line.strip())
+                if match:
+                    return match.group(1)
+    return "missing"
+
+
+def read_state(corner, bench):
+    path = os.path.join(ROOT, LOGS, run_name(corner, bench) + ".state")
+    if not os.path.exists(path):
+        return "missing"
+    with open(path) as handle:
+        return handle.read().strip()
+
+
+def read_status(corner, bench):
+    path = os.path.join(ROOT, LOGS, run_name(corner, bench) + ".status")
+    status = {}
+    if os.path.exists(path):
+        with open(path) as handle:
+            for line in handle:
+                key, value = line.split()
+                status[key] = float(value)
+    return status
+
+
+def bench_rows(bench):
+    return [spec for path in (LIMITS, CONFIG) for spec in load(path).get("spec", [])
+            if spec["figure"].split(".")[0] == bench]
+
+
+def expected_rows(bench):
+    """Rows that a run of this bench without samples must judge."""
+    return {spec["name"]: spec.get("stretch", False)
+            for spec in bench_rows(bench) if "samples" not in spec}
+
+
+def number(value):
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return "missing"
+    if abs(value) >= 100 or float(value).is_integer():
+        return f"{value:.0f}" if float(value).is_integer() else f"{value:.1f}"
+    return f"{value:.3g}"
+
+
+def cell(figures, key):
+    if key == "codes":
+        codes = [figures.get(f"code_{index}") for index in range(1, 7)]
+        if any(code is None for code in codes):
+            return "missing"
+        return " ".join(f"{code:.0f}" for code in codes)
+    return number(figures.get(key))
+
+
+def verdict(corner, bench, status, figures):
+    """Rows met, rows missed, and whether the run produced anything at all."""
+    problems = []
+    if not status:
+        problems.append("not run")
+    elif status["exit"] != 0:
+        problems.append(f"signoff exit {status['exit']:.0f}")
+    if status and not figures:
+        problems.append("no figures")
+    judged = {name: (state, text) for name, state, text in read_rows(corner, bench)}
+    words = []
+    for name, stretch in expected_rows(bench).items():
+        if name not in judged:
+            problems.append(f"{name} not judged")
+            continue
+        state, text = judged[name]
+        text = text.split("; see build/")[0]
+        met = state.startswith("met")
+        label = f"{name} {'met' if met else state}" + (" (stretch)" if stretch else "")
+        if not met:
+            label += f": {text}"
+            if not stretch:
+                problems.append(f"{name} {state}")
+        words.append(label)
+    if not bench_rows(bench):
+        words.append("feeds no row")
+    elif not expected_rows(bench):
+        words.append("its rows need samples: " + ", ".join(spec["name"] for spec in bench_rows(bench)))
+    return "; ".join(words + problems), problems
+
+
+def void(corner, bench, status):
+    """signoff voids a run on any ngspice error, so its figures are not shown."""
+    if status and status["exit"] == 0:
+        return False
+    states = [state for _, state, _ in read_rows(corner, bench)]
+    return not states or any(state.startswith("not measured") for state in states)
+
+
+def table(_arguments):
+    settings = corner_settings()
+    with open(os.path.join(ROOT, WORK, "runs.txt")) as handle:
+        runs = [line.split()[1] for line in handle if line.strip()]
+    benches = [bench for bench in BENCHES if bench in runs]
+    states = {}
+    for name, _, _ in CASES:
+        for bench in benches:
+            states.setdefault(read_state(name, bench), []).append(f"{name} {bench}")
+
+    out = ["# Crossed corners", ""]
+    out.append("This record is generated by `make crossed` (scripts/crossed.py) from the run "
+               "folders. Edit the script, not this file.")
+    out.append("")
+    out.append(
+        "The locked corners pair slow devices with cold, low supply and high passives, and fast "
+        "devices with hot, high supply and low passives. The crossed corners below pair them the "
+        "other ways round, inside the specification's 1.62 to 1.98 V and -40 to 85 C. Each block's "
+        "bench ran once at each crossing without mismatch (`--samples 0`), on the netlists named "
+        "under each table, and the conv bench simulated the logic from its RTL through d_cosim.")
+    out.append("")
+    out.append(
+        "`make crossed` writes a scratch configuration, build/crossed/crossed.toml, that includes "
+        "signoff/mustra.toml and adds the corners other than ss_lowcap, because `--at` moves only "
+        "the supply, the temperature and parameters, and res and cap are corner keys. It then runs "
+        "every corner and bench three at a time and writes this record from the run folders.")
+    out.append("")
+    if len(states) == 1:
+        out.append(f"Design state of these runs: {next(iter(states))}.")
+    else:
+        out.append("The design changed while these runs were made, so their design states differ:")
+        out.append("")
+        out.extend(f"- {state}: {', '.join(runs)}" for state, runs in states.items())
+    out.append("")
+
+    out.append("## Corners")
+    out.append("")
+    out.append("| case | corner | process | supply (V) | temperature (C) | res | cap |")
+    out.append("|---|---|---|---|---|---|---|")
+    for name, case, _ in CASES:
+        corner = settings[name]
+        out.append(f"| {case} | {name} | {corner['process']} | {corner['vdd']} | {corner['temp']} "
+                   f"| {corner.get('res', '')} | {corner.get('cap', '')} |")
+    out.append("")
+
+    failures = []
+    cpu = {}
+    for bench in benches:
+        columns = list(COLUMNS[bench])
+        results = {name: (read_figures(run_folder(name, bench), bench, name),
+                          read_status(name, bench)) for name, _, _ in CASES}
+        for key, title in OPTIONAL.get(bench, []):
+            if any(key in figures for figures, _ in results.values()):
+                columns.append((key, title))
+        out.append(f"## {bench}")
+        out.append("")
+        out.append("| case | " + " | ".join(title for _, title in columns) + " | rows |")
+        out.append("|---|" + "---|" * len(columns) + "---|")
+        for name, case, _ in CASES:
+            figures, status = results[name]
+            rows, problems = verdict(name, bench, status, figures)
+            if problems:
+                failures.append(f"{name} {bench}: {', '.join(problems)}")
+            if status:
+                cpu.setdefault(bench, []).append(status["cpu_s"])
+            if void(name, bench, status):
+                cells = ["void"] * len(columns)
+            else:
+                cells = [cell(figures, key) for key, _ in columns]
+            out.append(f"| {case} ({name}) | " + " | ".join(cells) + f" | {rows} |")
+        out.append("")
+        netlists = {}
+        for name, _, _ in CASES:
+            netlists.setdefault(read_netlists(name, bench), []).append(name)
+        schematics = [f"{text.removeprefix('Schematic of ')} at {', '.join(names)}"
+                      for text, names in netlists.items()]
+        if len(netlists) == 1:
+            schematics = [next(iter(netlists)).removeprefix("Schematic of ")]
+        out.append("Blocks simulated as schematics, as signoff reports them: "
+                   f"{'; '.join(schematics)}. Any other block of the bench was simulated from "
+                   "its layout's extraction.")
+        out.append("")
+        if bench in NOTES:
+            out.append(NOTES[bench])
+            out.append("")
+
+    out.append("## Runs")
+    out.append("")
+    out.append("Each run was started from the project's root as follows, with BENCH one of "
+               f"{', '.join(benches)} and CORNER one of the corners above.")
+    out.append("")
+    out.append("```")
+    out.append(" ".join(command("CORNER", "BENCH")))
+    out.append("```")
+    out.append("")
+    out.append("| bench | CPU time of one run (s) |")
+    out.append("|---|---|")
+    for bench in benches:
+        times = cpu.get(bench)
+        span = f"{min(times):.0f} to {max(times):.0f}" if times else "missing"
+        out.append(f"| {bench} | {span} |")
+    out.append("")
+    if failures:
+        out.append("A figure reads void where ngspice stopped with an error, which voids the "
+                   "whole run. Runs that missed a row or did not finish:")
+        out.append("")
+        out.extend(f"- {line}" for line in failures)
+    else:
+        out.append("Every run finished and met every row that its bench feeds at its corner.")
+    out.append("")
+
+    with open(os.path.join(ROOT, RECORD), "w") as handle:
+        handle.write("\n".join(out))
+    for line in failures:
+        print(f"crossed: {line}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    steps = parser.add_subparsers(dest="step", required=True)
+    steps.add_parser("configure").set_defaults(action=configure)
+    one = steps.add_parser("run")
+    one.add_argument("corner")
+    one.add_argument("bench")
+    one.set_defaults(action=run)
+    steps.add_parser("table").set_defaults(action=table)
+    arguments = parser.parse_args()
+    sys.exit(arguments.action(arguments) or 0)
+
+
+if __name__ == "__main__":
+    main()
