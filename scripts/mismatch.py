@@ -36,6 +36,13 @@ def sample_figures(index):
     return figures
 
 
+def failed_samples(samples, limit):
+    """Samples with a conversion short, no calibrated error, or an error over the limit."""
+    return [index for index, figures in samples.items()
+            if figures.get("good_conversions") != CONVERSIONS
+            or figures.get("cal_error_lsb") is None or figures["cal_error_lsb"] > limit]
+
+
 def netlists():
     with open(os.path.join(ROOT, LOG), errors="replace") as handle:
         for line in handle:
@@ -71,9 +78,7 @@ def main():
 
     limit = next(spec for spec in load(LIMITS)["spec"] if spec["name"] == "cal_error_tt")["max"]
     samples = {index: sample_figures(index) for index in range(1, arguments.samples + 1)}
-    failed = [index for index, figures in samples.items()
-              if figures.get("good_conversions") != CONVERSIONS
-              or figures.get("cal_error_lsb") is None or figures["cal_error_lsb"] > limit]
+    failed = failed_samples(samples, limit)
     errors = [figures["cal_error_lsb"] for figures in samples.values() if "cal_error_lsb" in figures]
 
     out = ["# Mismatch at the typical corner", ""]
