@@ -87,3 +87,28 @@ The plan was reviewed before design work started, and a second reading of the pl
      - minor
      - The crossed corners are run for every block, and the stability bench loads the buffer with the drawn core. With the feed-forward capacitor the margin there is 70.6 deg in charge.
      - ``make crossed`` (``doc/crossed-corners.md``); stability row at every locked corner.
+   * - X1
+     - Crossed corner. Fast devices at 1.62 V and 85 C (ff process, low passives), where the buffer has its least margin and the largest lag.
+     - check
+     - Every row met. The buffer's worst phase margin is 70.6 deg (charge), the tracking error 4.9 mV and the lag at the end of the charge +8.0 mV. The conversion gave a calibrated error of 0.8 LSB and a bin of 125 ps. No block was changed for it.
+     - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
+   * - X2
+     - Crossed corner. Slow devices at 1.62 V and 85 C (ss process, high passives), where the slow current's compliance is worst.
+     - check
+     - Every row met. The slow current moves by 2.0 % over 0.30 to 0.85 V, and the stretch slope reads 33.1, so the bin is 121.2 ps and the calibrated error 0.8 LSB. No block was changed for it.
+     - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
+   * - X3
+     - Crossed corner. Fast devices at 1.98 V and -40 C (ff process, low passives).
+     - check
+     - Every row met, with a calibrated error of 0.8 LSB, a bin of 125 ps and a worst phase margin of 79.5 deg. No block was changed for it.
+     - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
+   * - X4
+     - Crossed corner. Slow devices with low resistors and capacitors (ss process, 1.62 V, -40 C), the passives against the transistors.
+     - check
+     - Every row met, with a calibrated error of 0.6 LSB, a bin of 125 ps and a worst phase margin of 74.2 deg. The Miller resistor's low corner costs 8 deg against ss_lowcap. No block was changed for it.
+     - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
+   * - X5
+     - Crossed corner. Fast devices with high resistors and capacitors (ff process, 1.98 V, 85 C), the passives against the transistors.
+     - check
+     - Every row met, with a calibrated error of 0.8 LSB, a bin of 121.2 ps and a worst phase margin of 85.5 deg. No block was changed for it.
+     - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
