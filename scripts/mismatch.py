@@ -102,7 +102,7 @@ def main():
     out.append(f"Blocks simulated as schematics, as signoff reports them: {netlists()}. Any "
                "other block was simulated from its layout's extraction.")
     out.append("")
-    out.append(f"Design state: {state}. The run was made by `make mismatch`:")
+    out.append(f"Design state: {state}. The run was made by this command, which `make mismatch` runs:")
     out.append("")
     out.append("```")
     out.append(COMMAND)

@@ -56,7 +56,7 @@ The power figure combines 0.234 mW of analogue power from a 2 us whole-circuit r
 
 The whole codes of MAX - MIN can only read 121, 125 or 129 ps, so the conv bench also prints the analogue stretch of every conversion, the discharge time to the comparator's trip over the steered charge window, and the slope between the two end conversions. Against a straight line through all six conversions, the discharge time at tt bows by -0.20 to +0.16 LSB, with both ends low. The same bow, -0.19 to +0.15 LSB, is seen on the core with its bias, buffer and drive alone (discharge to VSTART, six charges from 4 to 8 ns), and -0.10 to +0.08 LSB with the core as a schematic, so it comes from the stretcher and grows with the drawn core's parasitics. Its cause is not found yet.
 
-Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every row was met there (doc/crossed-corners.md). The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md.
+Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every row was met there (doc/crossed-corners.md). The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md. In it 29 of 30 samples meet the 1 LSB limit of the calibrated error, and sample 19 reads 1.2 LSB, the bow above on top of the quantisation of its codes (MIN 39, MAX 71). The five samples that sign-off holds read 0.4 to 0.8 LSB. The comparator's trip, taken as CAP less VSTART at its output edge, spreads from -23.1 to +5.6 mV (sigma 6.5 mV), and MIN and MAX each over 6 codes.
 
 A whole-circuit conversion run with the extracted core takes 340 s of ngspice analysis time at tt on an idle machine and up to 690 s when eight run side by side, against 80 to 100 s with the schematic core. That is more than the 5 CPU-minutes that the plan budgets.
 
