@@ -5,13 +5,18 @@ Mustra core stretch, charge time over discharge time
 .include ../cells/mustra_drive.spice
 .include ../cells/mustra_comparator.spice
 
-* two charges, 4 and 8 ns, so that the switch offsets cancel in the difference
+* six charges over the input range; the bin comes from the two ends, so that the switch
+* offsets cancel, and the others give the stretch's departure from a straight line
 .param period=4n edge=50p
-.param start_1=20n charge_1=4n hold_1=150n
-.param start_2=200n charge_2=8n hold_2=290n
-.param stop_time={start_2+charge_2+hold_2+20n}
+.param start_1=20n charge_1=4n hold_1=153n
+.param start_2=192n charge_2=4.8n hold_2=178.6n
+.param start_3=390.4n charge_3=5.6n hold_3=204.2n
+.param start_4=615.2n charge_4=6.4n hold_4=229.8n
+.param start_5=866.4n charge_5=7.2n hold_5=255.4n
+.param start_6=1144n charge_6=8n hold_6=281n
+.param stop_time=1448n
 .csparam vth={vdd/2} period_value={period} stop_time={stop_time}
-.csparam start_1={start_1} start_2={start_2}
+.csparam start_1={start_1} start_2={start_2} start_3={start_3} start_4={start_4} start_5={start_5} start_6={start_6}
 
 * supply and references
 vsupply vdd_source 0 {vdd}
@@ -27,15 +32,27 @@ cstart vstart 0 10p
 * the reset switch opens with the charge and closes when the discharge ends
 vchg chg_source 0 pwl(0 0
 + {start_1-edge/2} 0 {start_1+edge/2} {vdd} {start_1+charge_1-edge/2} {vdd} {start_1+charge_1+edge/2} 0
-+ {start_2-edge/2} 0 {start_2+edge/2} {vdd} {start_2+charge_2-edge/2} {vdd} {start_2+charge_2+edge/2} 0)
++ {start_2-edge/2} 0 {start_2+edge/2} {vdd} {start_2+charge_2-edge/2} {vdd} {start_2+charge_2+edge/2} 0
++ {start_3-edge/2} 0 {start_3+edge/2} {vdd} {start_3+charge_3-edge/2} {vdd} {start_3+charge_3+edge/2} 0
++ {start_4-edge/2} 0 {start_4+edge/2} {vdd} {start_4+charge_4-edge/2} {vdd} {start_4+charge_4+edge/2} 0
++ {start_5-edge/2} 0 {start_5+edge/2} {vdd} {start_5+charge_5-edge/2} {vdd} {start_5+charge_5+edge/2} 0
++ {start_6-edge/2} 0 {start_6+edge/2} {vdd} {start_6+charge_6-edge/2} {vdd} {start_6+charge_6+edge/2} 0)
 rchg chg_source chg 50
 vdis dis_source 0 pwl(0 0
 + {start_1+charge_1-edge/2} 0 {start_1+charge_1+edge/2} {vdd} {start_1+charge_1+hold_1-edge/2} {vdd} {start_1+charge_1+hold_1+edge/2} 0
-+ {start_2+charge_2-edge/2} 0 {start_2+charge_2+edge/2} {vdd} {start_2+charge_2+hold_2-edge/2} {vdd} {start_2+charge_2+hold_2+edge/2} 0)
++ {start_2+charge_2-edge/2} 0 {start_2+charge_2+edge/2} {vdd} {start_2+charge_2+hold_2-edge/2} {vdd} {start_2+charge_2+hold_2+edge/2} 0
++ {start_3+charge_3-edge/2} 0 {start_3+charge_3+edge/2} {vdd} {start_3+charge_3+hold_3-edge/2} {vdd} {start_3+charge_3+hold_3+edge/2} 0
++ {start_4+charge_4-edge/2} 0 {start_4+charge_4+edge/2} {vdd} {start_4+charge_4+hold_4-edge/2} {vdd} {start_4+charge_4+hold_4+edge/2} 0
++ {start_5+charge_5-edge/2} 0 {start_5+charge_5+edge/2} {vdd} {start_5+charge_5+hold_5-edge/2} {vdd} {start_5+charge_5+hold_5+edge/2} 0
++ {start_6+charge_6-edge/2} 0 {start_6+charge_6+edge/2} {vdd} {start_6+charge_6+hold_6-edge/2} {vdd} {start_6+charge_6+hold_6+edge/2} 0)
 rdis dis_source dis 50
 vrstc rstc_source 0 pwl(0 0
 + {start_1-edge/2} 0 {start_1+edge/2} {vdd} {start_1+charge_1+hold_1-edge/2} {vdd} {start_1+charge_1+hold_1+edge/2} 0
-+ {start_2-edge/2} 0 {start_2+edge/2} {vdd} {start_2+charge_2+hold_2-edge/2} {vdd} {start_2+charge_2+hold_2+edge/2} 0)
++ {start_2-edge/2} 0 {start_2+edge/2} {vdd} {start_2+charge_2+hold_2-edge/2} {vdd} {start_2+charge_2+hold_2+edge/2} 0
++ {start_3-edge/2} 0 {start_3+edge/2} {vdd} {start_3+charge_3+hold_3-edge/2} {vdd} {start_3+charge_3+hold_3+edge/2} 0
++ {start_4-edge/2} 0 {start_4+edge/2} {vdd} {start_4+charge_4+hold_4-edge/2} {vdd} {start_4+charge_4+hold_4+edge/2} 0
++ {start_5-edge/2} 0 {start_5+edge/2} {vdd} {start_5+charge_5+hold_5-edge/2} {vdd} {start_5+charge_5+hold_5+edge/2} 0
++ {start_6-edge/2} 0 {start_6+edge/2} {vdd} {start_6+charge_6+hold_6-edge/2} {vdd} {start_6+charge_6+hold_6+edge/2} 0)
 rrstc rstc_source rstc_b 50
 
 * core with its bias, buffer and drive
@@ -54,7 +71,11 @@ tran 100p $&stop_time 0 100p
 rusage time > stretch_cpu.txt
 
 let failures = 0
-foreach k 1 2
+let sum_c = 0
+let sum_d = 0
+let sum_cc = 0
+let sum_cd = 0
+foreach k 1 2 3 4 5 6
   let start = start_$k
   let window_open = start - 2n
   let steer_on = -1
@@ -68,24 +89,46 @@ foreach k 1 2
   if steer_on lt 0 or steer_off lt steer_on or slow_on lt 0 or crossing lt slow_on
     let failures = failures + 1
   end
-  let charge_time_$k = steer_off - steer_on
-  let discharge_time_$k = crossing - slow_on
+  let charge_time = steer_off - steer_on
+  let discharge_time = crossing - slow_on
+  let charge_time_$k = charge_time
+  let discharge_time_$k = discharge_time
+  let sum_c = sum_c + charge_time
+  let sum_d = sum_d + discharge_time
+  let sum_cc = sum_cc + charge_time*charge_time
+  let sum_cd = sum_cd + charge_time*discharge_time
 end
 
 echo "measure_failures = $&failures"
 if failures = 0
   let stretch_4ns = discharge_time_1/charge_time_1
-  let stretch_8ns = discharge_time_2/charge_time_2
-  let stretch = (discharge_time_2-discharge_time_1)/(charge_time_2-charge_time_1)
+  let stretch_8ns = discharge_time_6/charge_time_6
+  let stretch = (discharge_time_6-discharge_time_1)/(charge_time_6-charge_time_1)
   let bin = period_value/stretch*1e12
-  let charge_1_ns = charge_time_1*1e9
-  let charge_2_ns = charge_time_2*1e9
-  echo "charge_1_ns = $&charge_1_ns"
-  echo "charge_2_ns = $&charge_2_ns"
+
+* straight line through the six, and each discharge time's distance from it in periods,
+* which is in bins of the input
+  let fit_slope = (6*sum_cd-sum_c*sum_d)/(6*sum_cc-sum_c*sum_c)
+  let fit_offset = (sum_d-fit_slope*sum_c)/6
+  let above = -1
+  let below = 1
+  foreach k 1 2 3 4 5 6
+    let charge_time = charge_time_$k
+    let discharge_time = discharge_time_$k
+    let residual = (discharge_time-fit_offset-fit_slope*charge_time)/period_value
+    if residual gt above
+      let above = residual
+    end
+    if residual lt below
+      let below = residual
+    end
+  end
   echo "stretch_4ns = $&stretch_4ns"
   echo "stretch_8ns = $&stretch_8ns"
   echo "stretch = $&stretch"
   echo "bin_ps = $&bin"
+  echo "line_above_lsb = $&above"
+  echo "line_below_lsb = $&below"
 end
 .endc
 

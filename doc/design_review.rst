@@ -76,7 +76,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The bin width is the period over MAX - MIN with whole codes, so it can only read 121, 125 or 129 ps and hides a ratio error of up to 3 %.
      - serious
      - The conv bench also prints the analogue stretch of every conversion, the discharge time from the slow switch to the comparator's trip over the steered charge window (``stretch_1`` to ``stretch_6``), and the slope between the two end conversions (``stretch_slope``), which the comparator delay does not enter. The core's own configuration holds the stretch of the drawn core alone (``stretch_bin``).
-     - conv bench at every corner; stretch bench of the core configuration.
+     - conv bench at every corner; stretch bench of the core configuration, which also prints how far six charges from 4 to 8 ns lie from a straight line (``line_above_lsb``, ``line_below_lsb``).
    * - DR16
      - DUMP was not at CAP when the fast current switched. With the core as the buffer's load at tt, DUMP fell 97 mV when the fast current left it and lagged CAP by 86 mV through the ramp, and at ff it lagged by 87 to 104 mV. The fast source's drain then moved by the lag at each switch.
      - serious

@@ -33,7 +33,8 @@ The figures were printed by the whole sign-off, `signoff run signoff/mustra.toml
 | analogue stretch, slope between the end conversions | | 32.37 | 31.99 | 32.09 | 31.81 | extracted core | before | conv |
 | dead time, hit to READY, 8 ns charge | 340 ns | 304 ns | 304 ns | 304 ns | 304 ns | extracted core | | conv |
 | CAP peak | | 0.664 V | 0.625 V | 0.704 V | 0.704 V | extracted core | | conv |
-| bin width of the core alone, T times charge over discharge time | 115 to 135 ps | 123.3 ps | 125.0 ps | 124.6 ps | | extracted core | before | stretch (core configuration) |
+| bin width of the core alone, T times charge over discharge time | 115 to 135 ps | 123.3 ps | 124.9 ps | 124.3 ps | | extracted core | before | stretch (core configuration) |
+| core alone, discharge time off a straight line through six charges | | -0.19 to +0.15 LSB | -0.05 to +0.04 LSB | -0.28 to +0.23 LSB | | extracted core | before | stretch (core configuration) |
 | fast-to-slow ratio, sigma / mean | 1.2 % | 0.56 % (mean 32.22) | | | | extracted core | before | mirror, 30 samples |
 | buffer phase margin, worst load | 60 deg | 79.9 deg | 88.4 deg | 71.9 deg | 82.3 deg | extracted core as load | | stability |
 | buffer tracking error, 0.30 to 0.85 V | | 2.2 mV | 2.4 mV | 2.9 mV | 2.4 mV | extracted core as load | | stability |
@@ -54,7 +55,7 @@ The drawn core is 138.24 by 131.32 um (18,153 um2). It has no error in the kit's
 
 The power figure combines 0.234 mW of analogue power from a 2 us whole-circuit run, 0.168 mW of logic power when idle and 0.232 mW when counting (the logic synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists), weighted by the measured busy fraction of 0.208.
 
-The whole codes of MAX - MIN can only read 121, 125 or 129 ps, so the conv bench also prints the analogue stretch of every conversion, the discharge time to the comparator's trip over the steered charge window, and the slope between the two end conversions. Against a straight line through all six conversions, the discharge time at tt bows by -0.20 to +0.16 LSB, with both ends low. The same bow, -0.19 to +0.15 LSB, is seen on the core with its bias, buffer and drive alone (discharge to VSTART, six charges from 4 to 8 ns), and -0.10 to +0.08 LSB with the core as a schematic, so it comes from the stretcher and grows with the drawn core's parasitics. Its cause is not found yet.
+The whole codes of MAX - MIN can only read 121, 125 or 129 ps, so the conv bench also prints the analogue stretch of every conversion, the discharge time to the comparator's trip over the steered charge window, and the slope between the two end conversions. The core's own stretch bench charges six times from 4 to 8 ns and prints how far each discharge time lies from a straight line through all six, in bins of the input. Both ends lie below the line and the middle above it. The bow is -0.19 to +0.15 LSB at tt on the extracted core and -0.10 to +0.08 LSB on its schematic (`signoff sim signoff/mustra_core.toml stretch --corner tt`, with and without `--schematic`), and the conv bench shows the same shape at tt. It is largest at ff (-0.28 to +0.23 LSB). Its cause is not proven yet. One candidate is the fast cascodes. Once CAP is high enough to push the fast steering switch out of saturation, the common node FS follows CAP, and the cascodes' sources (FD0 to FD3) rise with it, by 2.3 mV in a 4 ns charge and 7.3 mV in an 8 ns charge at tt (read from FD0 in a scratch copy of the stretch bench that saves that net, extracted core). Each of these nets carries about 375 fF of wiring in the drawn array, so the charge that they take from the fast current grows faster than the charge time.
 
 Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every row was met there (doc/crossed-corners.md). The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md. In it 29 of 30 samples meet the 1 LSB limit of the calibrated error, and sample 19 reads 1.2 LSB, the bow above on top of the quantisation of its codes (MIN 39, MAX 71). The five samples that sign-off holds read 0.4 to 0.8 LSB. The comparator's trip, taken as CAP less VSTART at its output edge, spreads from -23.1 to +5.6 mV (sigma 6.5 mV), and MIN and MAX each over 6 codes.
 
