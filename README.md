@@ -59,7 +59,7 @@ The whole codes of MAX - MIN can only read 121, 125 or 129 ps, so the conv bench
 
 Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every row was met there (doc/crossed-corners.md). The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md. In it 29 of 30 samples meet the 1 LSB limit of the calibrated error, and sample 19 reads 1.2 LSB, the bow above on top of the quantisation of its codes (MIN 39, MAX 71). The five samples that sign-off holds read 0.4 to 0.8 LSB. The comparator's trip, taken as CAP less VSTART at its output edge, spreads from -23.1 to +5.6 mV (sigma 6.5 mV), and MIN and MAX each over 6 codes.
 
-A whole-circuit conversion run with the extracted core took 303 to 382 s of ngspice analysis time in that sign-off, where nine ran side by side, against 80 to 100 s with the schematic core. That is more than the 5 CPU-minutes that the plan budgets. The whole of `.ci/run` took about 18 minutes on 8 cores.
+A whole-circuit conversion run with the extracted core took 303 to 466 s of ngspice analysis time in two such sign-offs, where nine ran side by side, against 80 to 100 s with the schematic core. That is more than the 5 CPU-minutes that the plan budgets. The whole of `.ci/run` took 18 to 23 minutes on 8 cores.
 
 The rows for DNL, INL and the model's agreement, the logic bench around the model and the flow's slack and routing are not built yet. They stand in `signoff/pending` with the other open parts.
 
