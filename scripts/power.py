@@ -2,12 +2,13 @@
 import json
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice_run import MeasurementError, read_columns, run, simulate  # noqa: E402
 
 PERIOD_NS = 4.0
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -39,36 +40,7 @@ TOP_WINDOW = (100.0, 2100.0)
 TOP_STOP_NS = 2100.5
 
 
-class MeasurementError(Exception):
-    pass
-
-
 # waveform measurements
-
-def read_columns(path, names):
-    # ngspice wrdata with wr_singlescale and wr_vecnames
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no simulation output")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: too few lines")
-    header = [name.lower() for name in lines[0]]
-    wanted = ["time"] + [name.lower() for name in names]
-    if header != wanted:
-        raise MeasurementError(f"{path}: columns {header}, expected {wanted}")
-    try:
-        data = np.array([[float(value) for value in row] for row in lines[1:]])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(wanted):
-        raise MeasurementError(f"{path}: ragged rows")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(["time"] + list(names))}
-
 
 def _window(time, values, start, stop):
     if not (stop > start):
@@ -411,34 +383,6 @@ def analog_power(work, header, netlist, vdd):
           + ", ".join(f"{hit:g}" for hit in TOP_HITS_NS) + " ns, codes "
           + ", ".join(str(code) for code in codes))
     return analog_mw, busy
-
-
-# running
-
-def run(command, environment, what, cwd=None):
-    result = subprocess.run(command, env=environment, cwd=cwd, capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-        raise MeasurementError(f"{what} failed with exit code {result.returncode}")
-    return result
-
-
-def simulate(work, name, deck):
-    (work / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
-    (work / f"{name}.sp").write_text(deck)
-    data = work / f"{name}.data"
-    if data.exists():
-        data.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], os.environ, f"ngspice {name}", cwd=work)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = (work / f"{name}.log").read_text(errors="replace")
-    errors = [line for line in log.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if errors:
-        raise MeasurementError(f"ngspice {name}: " + "; ".join(errors[:3]))
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def main():
