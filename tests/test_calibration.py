@@ -1,5 +1,6 @@
 import math
 
+import numpy
 import pytest
 
 from calibration import Calibration
@@ -67,3 +68,49 @@ def test_swapped_clock_edge_shows_up():
         code, ready_count = ideal_conversion(hit)
         wrong = calibration.timestamp(code, ready_count - 0.5)
         assert abs(wrong - hit) >= PERIOD / 2 - 0.5 * calibration.lsb - 1e-15
+
+
+# fractional MIN and MAX, as code density gives them
+
+def test_fractional_lsb_and_cut():
+    calibration = Calibration(PERIOD, 34.1, 65.88)
+    assert calibration.lsb == pytest.approx(PERIOD / 31.78, rel=1e-12)
+    assert calibration.cut == pytest.approx(49.99, abs=1e-12)
+    assert calibration.interval(34.1) == pytest.approx(PERIOD)
+    assert calibration.interval(65.88) == pytest.approx(2 * PERIOD)
+
+
+def floor_conversion(hit, stretch, first_position):
+    """Code of a converter that truncates its position, with READY's edge count."""
+    first = math.floor(hit / PERIOD) + 1
+    delta = (first + 1) * PERIOD - hit
+    return math.floor(first_position + stretch * (delta - PERIOD) / PERIOD), first + 1
+
+
+@pytest.mark.parametrize("stretch, first_position", [(31.78, 34.1), (32.1, 34.95), (32.0, 34.3)])
+def test_fractional_timestamp_on_a_ramp(stretch, first_position):
+    calibration = Calibration(PERIOD, first_position, first_position + stretch)
+    errors = []
+    for hit in hit_ramp():
+        code, ready_count = floor_conversion(hit, stretch, first_position)
+        errors.append((calibration.timestamp(code + 0.5, ready_count) - hit) / calibration.lsb)
+    assert max(abs(error) for error in errors) <= 0.5 + 1e-9
+    assert min(errors) < -0.4 and max(errors) > 0.4
+
+
+def test_timestamp_takes_arrays():
+    calibration = Calibration(PERIOD, 34.3, 66.3)
+    hits = hit_ramp()
+    pairs = [floor_conversion(hit, 32.0, 34.3) for hit in hits]
+    codes = numpy.array([code for code, _ in pairs])
+    counts = numpy.array([count for _, count in pairs])
+    stamps = calibration.timestamp(codes, counts)
+    assert stamps.shape == (len(hits),)
+    assert stamps == pytest.approx([calibration.timestamp(int(c), int(n)) for c, n in zip(codes, counts)], abs=1e-21)
+    assert isinstance(calibration.timestamp(40, 30), float)
+
+
+@pytest.mark.parametrize("code_min, code_max", [(float("nan"), 66.0), (34.0, float("inf")), ("34", 66), (True, 66)])
+def test_not_a_finite_number_fails(code_min, code_max):
+    with pytest.raises(ValueError):
+        Calibration(PERIOD, code_min, code_max)
