@@ -8,14 +8,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_run import MeasurementError, read_columns, run, simulate  # noqa: E402
+from spice_run import MeasurementError, deck_text, read_columns, run, simulate  # noqa: E402
 
-PERIOD_NS = 4.0
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+LOGIC_DECK = BENCHES / "power_logic.sp"
+TOP_DECK = BENCHES / "power_top.sp"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLY_PINS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 CODE_VECTORS = [f"v(code{bit})" for bit in range(6, -1, -1)]
-PHY_LOADS = "\n".join(f"c{net} {net} 0 10f" for net in ["ready"] + [f"code{bit}" for bit in range(6, -1, -1)])
 OVERFLOW = 127
+TOP_HITS = ["hit1_time", "hit2_time"]
 LEAF_CELLS = ["mustra_bias", "mustra_core", "mustra_buffer", "mustra_comparator", "mustra_drive"]
 
 # the kit's cell netlists carry no junction areas, so every transistor gets a
@@ -26,18 +28,36 @@ DIFFUSION_UM = 0.26
 # wire estimate per pin on a net of the synthesised logic (no placement yet)
 WIRE_FF_PER_PIN = 2.0
 
-# logic windows (ns), whole clock periods after reset
-LOGIC_RESET_NS = 10.5
-LOGIC_IDLE = (24.0, 64.0)
-LOGIC_HIT_NS = 65.3
-LOGIC_COUNT = (78.0, 206.0)
-LOGIC_STOP_NS = 206.5
+# bench decks
 
-# whole circuit, two hit periods
-TOP_RESET_NS = 20.5
-TOP_HITS_NS = (300.7, 1300.7)
-TOP_WINDOW = (100.0, 2100.0)
-TOP_STOP_NS = 2100.5
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def deck_parameters(path, names):
+    # plain numbers from the deck's own .param lines: times and windows
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such deck")
+    given = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] != [".param"]:
+            continue
+        for assignment in words[1:]:
+            name, _, text = assignment.partition("=")
+            if name in names and name in given:
+                raise MeasurementError(f"{path}: {name} is set twice")
+            given[name] = text
+    values = {}
+    for name in names:
+        if name not in given:
+            raise MeasurementError(f"{path}: no .param {name}")
+        match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?",
+                             given[name].lower())
+        if not match:
+            raise MeasurementError(f"{path}: {name}={given[name]} is not a plain number")
+        values[name] = float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+    return values
 
 
 # waveform measurements
@@ -214,65 +234,21 @@ def logic_netlist(json_path, kit_path):
     return "\n".join(lines) + "\n", "\n".join(library) + "\n", len(module["cells"])
 
 
-LOGIC_DECK = """\
-* mustra control logic as kit cells
-.include {header}
-.include {library}
-.include {netlist}
-
-vdd vpwr 0 {{vdd}}
-
-* clock root buffer, which the logic's clock tree pays for
-vclk clk_source 0 pulse(0 {{vdd}} {clock_delay}n 60p 60p 1.94n 4n)
-rclk clk_source clk_in 500
-xclkbuf clk_in 0 0 vpwr vpwr clk sky130_fd_sc_hd__clkbuf_4
-
-vrst rst_source 0 pwl(0 0 {reset}n 0 {reset_end}n {{vdd}})
-rrst rst_source rst_n 1k
-vhit hit_source 0 pwl(0 0 {hit}n 0 {hit_rise}n {{vdd}} {hit_fall}n {{vdd}} {hit_end}n 0)
-rhit hit_source hit 1k
-vcomp comp_source 0 pwl(0 0 {comp}n 0 {comp_rise}n {{vdd}})
-rcomp comp_source comp 1k
-
-xctrl vpwr 0 clk rst_n hit comp chg dis rstc ready code6 code5 code4 code3 code2 code1 code0 mustra_ctrl_cells
-
-* next stages: drive inputs and the register of the PHY, with their wires
-cchg chg 0 10f
-cdis dis 0 10f
-crstc rstc 0 10f
-{phy_loads}
-
-.save i(vdd) v(ready) v(dis) v(xctrl.count_0)
-.tran 100p {stop}n
-
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {data} i(vdd) v(ready) v(dis) v(xctrl.count_0)
-.endc
-.end
-"""
-
-
 def logic_power(work, header, vdd):
     json_path = synthesise(work)
     netlist, library, cell_count = logic_netlist(json_path, Path(os.environ["PDK_ROOT"]) / KIT_CELLS)
     (work / "mustra_ctrl_cells.spice").write_text(netlist)
     (work / "kit_cells.spice").write_text(library)
-    deck = LOGIC_DECK.format(
-        header=header, library=work / "kit_cells.spice", netlist=work / "mustra_ctrl_cells.spice",
-        clock_delay=PERIOD_NS / 2 - 0.03, reset=LOGIC_RESET_NS, reset_end=LOGIC_RESET_NS + 0.06,
-        hit=LOGIC_HIT_NS, hit_rise=LOGIC_HIT_NS + 0.06, hit_fall=LOGIC_HIT_NS + 2,
-        hit_end=LOGIC_HIT_NS + 2.06, comp=LOGIC_HIT_NS + 1.7, comp_rise=LOGIC_HIT_NS + 1.76,
-        stop=LOGIC_STOP_NS, data=work / "logic.data", phy_loads=PHY_LOADS)
+    deck = deck_text(LOGIC_DECK, [header, work / "kit_cells.spice", work / "mustra_ctrl_cells.spice"])
+    timing = deck_parameters(LOGIC_DECK, ["period", "stop_time", "idle_start", "idle_stop",
+                                          "count_start", "count_stop"])
     seconds = simulate(work, "logic", deck)
 
     names = ["i(vdd)", "v(ready)", "v(dis)", "v(xctrl.count_0)"]
     wave = read_columns(work / "logic.data", names)
     time = wave["time"]
-    idle = [value * 1e-9 for value in LOGIC_IDLE]
-    count = [value * 1e-9 for value in LOGIC_COUNT]
+    idle = (timing["idle_start"], timing["idle_stop"])
+    count = (timing["count_start"], timing["count_stop"])
     half = vdd / 2
     if fraction_below(time, wave["v(ready)"], half, *idle) > 0 or \
             fraction_below(time, wave["v(dis)"], half, *idle) < 1:
@@ -280,7 +256,7 @@ def logic_power(work, header, vdd):
     if fraction_below(time, wave["v(ready)"], half, *count) < 1 or \
             fraction_below(time, wave["v(dis)"], half, *count) > 0:
         raise MeasurementError("the logic is not discharging in its counting window")
-    cycles = round((LOGIC_COUNT[1] - LOGIC_COUNT[0]) / PERIOD_NS)
+    cycles = round((count[1] - count[0]) / timing["period"])
     toggles = crossings(time, wave["v(xctrl.count_0)"], half, *count)
     if toggles != cycles // 2:
         raise MeasurementError(f"counter bit 0 rose {toggles} times in {cycles} cycles")
@@ -288,57 +264,13 @@ def logic_power(work, header, vdd):
     idle_mw = supply_mw(wave, vdd, *idle)
     count_mw = supply_mw(wave, vdd, *count)
     print(f"logic: {cell_count} kit cells from Yosys (tt Liberty), simulated as transistors "
-          f"for {LOGIC_STOP_NS:g} ns in {seconds:.0f} CPU s; idle window {LOGIC_IDLE[0]:g} to "
-          f"{LOGIC_IDLE[1]:g} ns, counting window {LOGIC_COUNT[0]:g} to {LOGIC_COUNT[1]:g} ns")
+          f"for {timing['stop_time'] * 1e9:g} ns in {seconds:.0f} CPU s; idle window "
+          f"{idle[0] * 1e9:g} to {idle[1] * 1e9:g} ns, counting window "
+          f"{count[0] * 1e9:g} to {count[1] * 1e9:g} ns")
     return idle_mw, count_mw
 
 
 # whole circuit
-
-TOP_DECK = """\
-* mustra whole circuit, one hit per microsecond
-.include {header}
-.include {netlist}
-.include {top}
-
-vdd vdd 0 {{vdd}}
-* bench reference, drawn from the same supply
-iref vdd iref 1.5625u
-vstart vstart_source 0 0.35
-rstart vstart_source vstart 50
-
-vclk clk_source 0 pulse(0 {{vdd}} {clock_delay}n 60p 60p 1.94n 4n)
-rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 {reset}n 0 {reset_end}n {{vdd}})
-rrst rst_source rst_n 50
-vhit hit_source 0 pwl(0 0 {hits})
-rhit hit_source hit 50
-
-xtop vdd 0 clk rst_n hit iref vstart ready code6 code5 code4 code3 code2 code1 code0 mustra_top
-
-* register of the PHY
-{phy_loads}
-
-.save i(vdd) v(ready) {codes}
-.tran 100p {stop}n
-
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {data} i(vdd) v(ready) {codes}
-.endc
-.end
-"""
-
-
-def hit_pwl(hits_ns, edge_ns=0.06, width_ns=2.0):
-    points = []
-    for hit in hits_ns:
-        points += [(hit, 0), (hit + edge_ns, "{vdd}"), (hit + width_ns, "{vdd}"),
-                   (hit + width_ns + edge_ns, 0)]
-    return " ".join(f"{time:g}n {level}" for time, level in points)
-
 
 def top_netlist(work, netlist_path):
     top = Path("cells/mustra_top.spice")
@@ -359,28 +291,28 @@ def top_netlist(work, netlist_path):
 
 def analog_power(work, header, netlist, vdd):
     top = top_netlist(work, netlist)
-    deck = TOP_DECK.format(
-        header=header, netlist=netlist, top=top, clock_delay=PERIOD_NS / 2 - 0.03,
-        reset=TOP_RESET_NS, reset_end=TOP_RESET_NS + 0.06, hits=hit_pwl(TOP_HITS_NS),
-        stop=TOP_STOP_NS, data=work / "top.data", codes=" ".join(CODE_VECTORS), phy_loads=PHY_LOADS)
+    deck = deck_text(TOP_DECK, [header, netlist, top])
+    timing = deck_parameters(TOP_DECK, ["stop_time", "window_start", "window_stop"] + TOP_HITS)
     seconds = simulate(work, "top", deck)
 
     wave = read_columns(work / "top.data", ["i(vdd)", "v(ready)"] + CODE_VECTORS)
-    window = [value * 1e-9 for value in TOP_WINDOW]
+    window = (timing["window_start"], timing["window_stop"])
+    hits = [timing[name] for name in TOP_HITS]
+    if not all(window[0] < hit < window[1] for hit in hits):
+        raise MeasurementError("a hit lies outside the window")
     falls = crossings(wave["time"], wave["v(ready)"], vdd / 2, *window, rising=False)
     rises = crossings(wave["time"], wave["v(ready)"], vdd / 2, *window, rising=True)
-    if falls != len(TOP_HITS_NS) or rises != len(TOP_HITS_NS):
-        raise MeasurementError(f"READY fell {falls} and rose {rises} times for "
-                               f"{len(TOP_HITS_NS)} hits")
+    if falls != len(hits) or rises != len(hits):
+        raise MeasurementError(f"READY fell {falls} and rose {rises} times for {len(hits)} hits")
     codes = codes_at_ready(wave, vdd, *window)
     if OVERFLOW in codes:
         raise MeasurementError(f"a conversion returned {OVERFLOW}: codes {codes}")
     busy = fraction_below(wave["time"], wave["v(ready)"], vdd / 2, *window)
     analog_mw = supply_mw(wave, vdd, *window)
     print(f"analog: cells/mustra_top.spice with the logic through d_cosim, simulated for "
-          f"{TOP_STOP_NS:g} ns in {seconds:.0f} CPU s; VDD power and READY low over "
-          f"{TOP_WINDOW[0]:g} to {TOP_WINDOW[1]:g} ns, hits at "
-          + ", ".join(f"{hit:g}" for hit in TOP_HITS_NS) + " ns, codes "
+          f"{timing['stop_time'] * 1e9:g} ns in {seconds:.0f} CPU s; VDD power and READY low over "
+          f"{window[0] * 1e9:g} to {window[1] * 1e9:g} ns, hits at "
+          + ", ".join(f"{hit * 1e9:g}" for hit in hits) + " ns, codes "
           + ", ".join(str(code) for code in codes))
     return analog_mw, busy
 

@@ -198,3 +198,66 @@ def test_codes_at_ready():
         wave[vector] = np.interp(time, [0, 300e-9, 300.05e-9, 800e-9, 800.05e-9, 1000e-9],
                                  [1.8, 1.8, 1.8 * first, 1.8 * first, 1.8 * second, 1.8 * second])
     assert power.codes_at_ready(wave, 1.8, 0, 1000e-9) == [66, 35]
+
+
+# bench decks
+
+def test_deck_parameters_known_answer(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\n.param period=4n edge=60p\n.param hit_time=65.3n\n"
+                    ".param stop_time=2.1u level=0.35 big=2meg\nvdd vdd 0 {vdd}\n")
+    values = power.deck_parameters(deck, ["period", "edge", "hit_time", "stop_time", "level", "big"])
+    assert values["period"] == pytest.approx(4e-9)
+    assert values["edge"] == pytest.approx(60e-12)
+    assert values["hit_time"] == pytest.approx(65.3e-9)
+    assert values["stop_time"] == pytest.approx(2.1e-6)
+    assert values["level"] == pytest.approx(0.35)
+    assert values["big"] == pytest.approx(2e6)
+
+
+@pytest.mark.parametrize("text", [
+    "* bench\n.param period=4n\n",
+    "* bench\n.param period=4n hit_time=65.3n\n.param hit_time=66n\n",
+    "* bench\n.param period=4n hit_time={period*16}\n",
+    "* bench\n.param period=4n hit_time=65.3x\n",
+    "* bench\n.param period=4n hit_time=\n",
+])
+def test_deck_parameters_missing_or_garbled(tmp_path, text):
+    deck = tmp_path / "bench.sp"
+    deck.write_text(text)
+    with pytest.raises(power.MeasurementError):
+        power.deck_parameters(deck, ["period", "hit_time"])
+
+
+def test_deck_parameters_no_deck(tmp_path):
+    with pytest.raises(power.MeasurementError):
+        power.deck_parameters(tmp_path / "bench.sp", ["period"])
+
+
+def test_logic_deck_windows():
+    # idle between reset and hit, counting after the hit and before the end
+    values = power.deck_parameters(power.LOGIC_DECK, [
+        "period", "reset_time", "hit_time", "stop_time",
+        "idle_start", "idle_stop", "count_start", "count_stop"])
+    assert values["reset_time"] < values["idle_start"] < values["idle_stop"] < values["hit_time"]
+    assert values["hit_time"] < values["count_start"] < values["count_stop"] < values["stop_time"]
+    cycles = (values["count_stop"] - values["count_start"]) / values["period"]
+    assert cycles == pytest.approx(round(cycles)) and round(cycles) % 2 == 0
+
+
+def test_top_deck_window():
+    values = power.deck_parameters(power.TOP_DECK, [
+        "reset_time", "stop_time", "window_start", "window_stop"] + power.TOP_HITS)
+    hits = [values[name] for name in power.TOP_HITS]
+    assert values["reset_time"] < values["window_start"] < hits[0] < hits[1]
+    assert hits[1] < values["window_stop"] < values["stop_time"]
+    # one hit per microsecond, and the window spans whole hit periods
+    assert hits[1] - hits[0] == pytest.approx(1e-6)
+    assert values["window_stop"] - values["window_start"] == pytest.approx(2e-6)
+
+
+def test_decks_have_title_and_no_formatting():
+    for deck in (power.LOGIC_DECK, power.TOP_DECK):
+        text = deck.read_text()
+        assert text.startswith("* mustra ")
+        assert "{{" not in text and ".include" not in text
