@@ -1,0 +1,62 @@
+Mustra model block simulation: fast and slow currents against CAP, and the reset switch
+
+* the bench includes the models and the cells of its corner after the title
+
+* supply and references
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.2
+iref vdd iref 1.5625u
+riref vdd iref 1G
+ciref iref 0 1p
+vstart_source vstart_source 0 0.35
+rstart vstart_source vstart 200
+cstart vstart 0 10p
+
+* cap and dump held together at vlevel, each through its own ammeter
+vlevel level 0 0.55
+vmcap level cap 0
+vmdump level dump 0
+
+* steering gates: fast to cap, slow to dump, reset switch open
+vfcap fcap_source 0 0
+vfdump fdump_source 0 {vdd}
+vscap scap_source 0 0
+vsdump sdump_source 0 {vdd}
+vrst rst_source 0 0
+rfcap fcap_source fcap_b 500
+rfdump fdump_source fdump_b 500
+rscap scap_source scap 500
+rsdump sdump_source sdump 500
+rrst rst_source rst 500
+
+xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
+xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
+
+* amplifier bias loads, as the buffer and comparator mirrors present them
+xbuffer_diode ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xcomparator_diode icmp icmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* currents over the swing and beyond it, on both sides
+dc vlevel 0 1 0.025
+let cap_v = v(cap)
+let fast = -i(vmcap)
+let slow = i(vmdump)
+wrdata model_currents.data cap_v fast slow
+
+* reset switch closed, both currents dumped, cap swept across vstart
+alter vfcap dc = {vdd}
+alter vfdump dc = 0
+alter vrst dc = {vdd}
+dc vlevel 0.3 0.4 0.005
+let switch_v = v(cap) - v(vstart)
+let reset = i(vmcap)
+wrdata model_reset.data switch_v reset
+rusage time > model_currents_cpu.txt
+.endc
+
+.end
