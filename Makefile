@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/mustra_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds layout-png test test-python test-rtl logic-reset synth signoff convert clean crossed mismatch
+.PHONY: all rtl gds layout-png test test-python test-rtl logic synth signoff convert clean crossed mismatch
 
 all: rtl gds
 
@@ -38,10 +38,15 @@ test-rtl: rtl
 	  grep -qx "$$figure = 0" build/rtl/$$name.log; \
 	done
 
-logic-reset:
-	@out=$${SIGNOFF_DIR:-build/rtl}; mkdir -p $$out; \
+# sign-off judges the counts that both benches print, so only a failed compile or run stops the target
+MODEL_PARAMS ?= model/params_tt.txt
+
+logic:
+	@set -e; out=$${SIGNOFF_DIR:-build/rtl}; mkdir -p $$out; \
 	iverilog -g2012 -Wall -o $$out/mustra_ctrl_reset_tb.vvp rtl/mustra_ctrl.sv tests/rtl/mustra_ctrl_reset_tb.sv; \
-	vvp -n $$out/mustra_ctrl_reset_tb.vvp
+	vvp -n $$out/mustra_ctrl_reset_tb.vvp; \
+	iverilog -g2012 -Wall -o $$out/mustra_logic_tb.vvp rtl/mustra_ctrl.sv model/mustra_analog.sv tests/rtl/mustra_logic_tb.sv; \
+	vvp -n $$out/mustra_logic_tb.vvp +model_params=$(MODEL_PARAMS)
 
 synth:
 	mkdir -p build/synth
@@ -71,3 +76,38 @@ mismatch: rtl gds
 	signoff sim signoff/mustra.toml conv --corner tt --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT) \
 	  | tee build/mismatch/signoff.log; status=$$?; \
 	$(PYTHON) scripts/mismatch.py || exit 1; exit $$status
+
+# control logic through the kit's stock OpenROAD flow, from scratch each time.
+# Its lvs step fails as installed, so the run stops after the final report.
+FLOW_WORK ?= $(abspath $(or $(SIGNOFF_DIR),build)/flow)
+FLOW_CORES ?= 2
+
+.PHONY: flow flow-figures
+
+flow:
+	@rm -rf $(FLOW_WORK); mkdir -p $(FLOW_WORK)
+	@cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) \
+	  > flow.log 2>&1 || { tail -n 40 flow.log >&2; echo "flow failed, see $(FLOW_WORK)/flow.log" >&2; exit 1; }
+
+flow-figures: flow
+	@$(PYTHON) scripts/flow_figures.py $(FLOW_WORK)
+
+# real-number model and its testbench
+MODEL_TB := build/model/mustra_model_tb.vvp
+DENSITY_SEEDS ?= 1 2 3 4 5
+DENSITY_HITS ?= 40000
+DENSITY_JOBS ?= 2
+
+.PHONY: model density-sweep
+
+model: $(MODEL_TB)
+
+$(MODEL_TB): rtl/mustra_ctrl.sv model/mustra_analog.sv model/mustra_model_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
+# 200,000 hits through the model at tt, five records with their own seeds; rewrites doc/density-sweep.md
+density-sweep: $(MODEL_TB)
+	$(PYTHON) scripts/density_sweep.py --binary $(MODEL_TB) --params model/params_tt.txt \
+	  --hits $(DENSITY_HITS) --seeds $(DENSITY_SEEDS) --jobs $(DENSITY_JOBS) --doc doc/density-sweep.md

@@ -16,12 +16,12 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The PHY latched a falling-edge coarse count on the raw HIT. A hit 40 ps before a falling edge gives CODE = CUT with the count already advanced, so the timestamp is one period wrong for a few percent of random hits. Hits lost during a conversion also overwrote the latched count.
      - serious
      - Nothing is latched on HIT. The PHY takes its rising-edge count where READY falls, at the edge that starts the discharge, and the timestamp uses the edge nearest the hit, C = C_D - 1 - [CODE > CUT].
-     - Python calibration tests on a hit ramp across both clock edges, with a swapped edge that must show up (``tests/test_calibration.py``). The logic bench with a 1 ps hit-phase sweep belongs to the logic-bench part and is not built yet.
+     - Python calibration and code-density tests on hit ramps across both clock edges, with a swapped edge that must show up (``tests/test_calibration.py``, ``tests/test_code_density.py``). The logic bench around the model (``logic_bench``) sweeps the hit in 1 ps steps across the rising and the falling edge, with the hit flip-flop's clock-to-output and the synchroniser's setup as explicit delays, sends frames 67.2 ns apart so that hits fall in every state, and checks every timestamp against the hit within 1 LSB. Its run of 2026-12-20 (``signoff sim signoff/mustra.toml logic``) gave 0 failures, with worst errors of 0.50 LSB on the rising-edge sweep and -0.77 LSB on the falling-edge sweep.
    * - DR2
      - With end hits 50 ps inside the period and round intervals, an ideal converter already reads 1.03 to 1.10 LSB off after calibration, so the 1 LSB row could not close.
      - serious
      - End hits within 5 ps of the period ends (4.005 and 7.995 ns) and intervals of 4.8, 5.6, 6.4 and 7.2 ns. The quantisation then costs at most 0.85 LSB.
-     - conv bench (``cal_error_tt`` with 5 mismatch samples, ``cal_error`` at every corner). The model's sweep of the quantisation phase belongs to the model part and is not built yet.
+     - conv bench (``cal_error_tt`` with 5 mismatch samples, ``cal_error`` at every corner). The model covers every quantisation phase: ``make density-sweep`` puts 200,000 hits uniform over the period through the model at tt, and its worst calibrated timestamp error was 0.79 LSB (``doc/density-sweep.md``).
    * - DR3
      - An adc_bridge with a band between in_low and in_high passes an unknown state, and Icarus then sees two rising edges on one clock edge. A bridge also reports a crossing at the next time point, so a hit 5 ps before a clock edge can be seen after it.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - A comparator that never reports CAP above VSTART leaves a 127-cycle discharge that drags CAP toward 0 V and rails the buffer.
      - minor
      - The discharge aborts to RESET with CODE = 127 when no report of above comes within its first 3 cycles.
-     - Icarus test of the control logic (``make test-rtl``), and the held bench: the whole circuit on transistors with the comparator input held 50 mV below VSTART must give CODE 127 after at most 3 discharge cycles and raise READY again (rows ``held_code``, ``held_cycles`` and ``held_ready`` at every corner). At tt the discharge lasted 3 cycles and READY rose 28 ns after its fall (``signoff sim signoff/mustra.toml held --corner tt``, schematic core).
+     - Icarus test of the control logic (``make test-rtl``), the logic bench around the model (a comparator forced low gives CODE 127 and READY back, and one stuck high saturates the counter at 127), and the held bench: the whole circuit on transistors with the comparator input held 50 mV below VSTART must give CODE 127 after at most 3 discharge cycles and raise READY again (rows ``held_code``, ``held_cycles`` and ``held_ready`` at every corner). At tt the discharge lasted 3 cycles and READY rose 28 ns after its fall (``signoff sim signoff/mustra.toml held --corner tt``, schematic core).
    * - DR9
      - The logic's power was budgeted at half its cost. A dfxtp_1 takes about 10 uW at 250 MHz from the clock alone.
      - minor
@@ -70,8 +70,8 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - DR14
      - The stability bench held the comparator's 8.3 us delay and hysteresis transient. With the drawn core and its bias in the deck, one run would take about 210 s, at every corner and again under the Miller-cap fault.
      - serious
-     - The comparator transient is a bench of its own (``comparator``), run with ``signoff sim``. The stability bench keeps the AC loop gain, the tracking sweep and the charge transient, with the core as the buffer's load.
-     - CPU time printed by the stability, comparator and conv benches.
+     - The comparator's thresholds and delays are one of the model bench's block simulations (``benches/model_comparator.sp``), on the bias block's own ICMP, at every corner. The older ``comparator`` deck, with an ideal bias sink, stays for design work under ``signoff sim``. The stability bench keeps the AC loop gain, the tracking sweep and the charge transient, with the core as the buffer's load.
+     - CPU time printed by the stability, model and conv benches.
    * - DR15
      - The bin width is the period over MAX - MIN with whole codes, so it can only read 121, 125 or 129 ps and hides a ratio error of up to 3 %.
      - serious
@@ -87,6 +87,21 @@ The plan was reviewed before design work started, and a second reading of the pl
      - minor
      - The crossed corners are run for every block, and the stability bench loads the buffer with the drawn core. With the feed-forward capacitor the margin there is 70.6 deg in charge.
      - ``make crossed`` (``doc/crossed-corners.md``); stability row at every locked corner.
+   * - DR10
+     - The power bench was to read the flow's routed netlist. sign-off starts power and flow side by side, each in a folder that it empties first, so on a clean clone the netlist does not exist when power looks for it.
+     - serious
+     - The power bench keeps its own Yosys netlist. Its two decks are plain ngspice decks in ``benches/`` (``power_logic.sp``, ``power_top.sp``), and the script only synthesises the logic, writes the top netlist and joins the figures.
+     - power row in CI on a clean clone. The run of 2026-12-20 (``signoff sim signoff/mustra.toml power --corner tt``) gave 0.416 mW.
+   * - DR11
+     - Code density with whole-code MIN and MAX. At 31.78 codes a period the two partial end bins fold into one bin up to 1.74 LSB wide, a DNL of +0.74 for a fifth of the offsets; with 32.1 codes and slivers at both ends, MAX - MIN = 33 and the DNL is -0.90.
+     - serious
+     - MIN and MAX are fractional code positions from the end bins' counts, MIN + 1 - n_MIN/n and MAX + n_MAX/n with n the mean count of a whole code, so MAX - MIN is the true stretch. With fractional ends a code is taken at the middle of its bin in the timestamp.
+     - Python tests on synthetic ramps of 31.78 and 32.1 codes a period with slivers at both ends, which also show that whole codes would fail (``tests/test_code_density.py``); dnl row of the model bench at every corner.
+   * - DR13
+     - A logic fault that drops one stage of the comparator synchroniser only lowers every CODE by one. MIN, MAX and CUT move with it, the timestamp does not, and no bench can catch it.
+     - serious
+     - The planted logic fault ends the charge one clock edge late (a second hit-synchroniser stage), which moves C_D and every timestamp by a period. The logic bench checks each timestamp against the programmed hit time.
+     - ``tests/faults/charge_one_edge_late.patch``, caught by ``logic_bench``. In a patched copy the logic bench reported 7628 failures.
    * - X1
      - Crossed corner. Fast devices at 1.62 V and 85 C (ff process, low passives), where the buffer has its least margin and the largest lag.
      - check
