@@ -16,13 +16,15 @@ The interval is stretched by 32 in the analogue domain. A fast current of 50 uA 
                                         +--> CODE[6:0], READY
 ```
 
-Code-density or two-point calibration sets LSB = T / (MAX - MIN) and CUT = (MAX + MIN) / 2. The PHY captures its rising-edge count C_D at the clock edge where READY falls, and the hit time is t = C T - (CODE - MIN) LSB + T [CODE > CUT] with C = C_D - 1 - [CODE > CUT].
+Code-density or two-point calibration sets LSB = T / (MAX - MIN) and CUT = (MAX + MIN) / 2. The PHY captures its rising-edge count C_D at the clock edge where READY falls, and the hit time is t = C T - (CODE - MIN) LSB + T [CODE > CUT] with C = C_D - 1 - [CODE > CUT]. Code density gives MIN and MAX as fractional code positions, which are lower bin edges, so there CODE is taken at the middle of its bin (CODE + 1/2).
+
+The datasheet, with every figure at every corner, is doc/datasheet.md.
 
 ## Results
 
-The core (mirror arrays, steering switches, reset switch and the MIM array) is drawn by `layout/mustra_core.py` and simulated from its extraction in every whole-circuit and core figure below. The bias, buffer, comparator and drive are simulated as schematics with junction areas and estimated wire loads, and the logic from its RTL through d_cosim. No figure comes from a model yet. The ss_lowcap corner pairs slow devices at 1.62 V and -40 C with low MIM capacitance.
+The core (mirror arrays, steering switches, reset switch and the MIM array) is drawn by `layout/mustra_core.py` and simulated from its extraction in every whole-circuit and core figure below. The bias, buffer, comparator and drive are simulated as schematics with junction areas and estimated wire loads, and the logic from its RTL through d_cosim. The DNL, INL and agreement rows come from the real-number model in `model/`, whose parameters the model bench takes from block simulations of the same netlists at each corner. The ss_lowcap corner pairs slow devices at 1.62 V and -40 C with low MIM capacitance.
 
-The figures were printed by the whole sign-off, `signoff run signoff/mustra.toml` and `signoff run signoff/mustra_core.toml`, as `.ci/run` calls them on a clean clone of this design. The first ended SIGNOFF OPEN with only the pending rows below open, and the second SIGNOFF PASS.
+The figures were printed by the whole sign-off of commit 1e7ec0b, `signoff run signoff/mustra.toml` and `signoff run signoff/mustra_core.toml`, as `.ci/run` called them on a clean clone on 2026-12-20. Both ended SIGNOFF PASS: every row was met, and all four planted faults were caught (three in the whole circuit, one in the core's layout).
 
 | row | limit | tt | ss | ff | ss_lowcap | netlist | calibration | bench |
 |---|---|---|---|---|---|---|---|---|
@@ -40,28 +42,39 @@ The figures were printed by the whole sign-off, `signoff run signoff/mustra.toml
 | buffer tracking error, 0.30 to 0.85 V | | 2.2 mV | 2.4 mV | 2.9 mV | 2.4 mV | extracted core as load | | stability |
 | DUMP less CAP at the end of an 8 ns charge | | -8.3 mV | -9.4 mV | +0.9 mV | -9.3 mV | extracted core as load | | stability |
 | DUMP less CAP 4 ns into the charge | | -31.6 mV | -11.5 mV | -57.1 mV | -2.9 mV | extracted core as load | | stability |
-| total power, 1.8 V, 27 C, one hit per us | 0.8 mW | 0.415 mW | | | | extracted core | | power |
+| total power, 1.8 V, 27 C, one hit per us | 0.8 mW | 0.416 mW | | | | extracted core | | power |
 | input-referred time noise (stretch) | 20 ps | 9.6 ps | 8.9 ps | 10.2 ps | 8.9 ps | extracted core | | noise, .noise estimate |
 | CODE with the comparator input held | 127 | 127 | 127 | 127 | 127 | extracted core | | held |
 | discharge cycles before that abort | 3 | 3 | 3 | 3 | 3 | extracted core | | held |
 | READY rise after that abort | 60 ns | 28 ns | 28 ns | 28 ns | 28 ns | extracted core | | held |
+| \|DNL\|, code density of 20,000 hits | 0.5 LSB | 0.08 LSB | 0.09 LSB | 0.11 LSB | 0.08 LSB | model | after | model |
+| \|INL\| (stretch) | 1 LSB | 0.31 LSB | 0.09 LSB | 0.45 LSB | 0.12 LSB | model | after | model |
+| model against transistors, calibrated codes | 1 LSB | 0 LSB | 1 LSB | 0 LSB | 0 LSB | model, extracted core | after | model |
+| the same from the trip times | | 0.04 LSB | 0.03 LSB | 0.04 LSB | 0.03 LSB | model, extracted core | after | model |
+| start-up after a 1 us supply ramp | 20 us | 11.8 us | 11.6 us | 11.9 us | 11.6 us | extracted core | | startup |
 | logic outputs unknown after reset | 0 | 0 | | | | RTL | | logic (Icarus) |
+| logic bench failures | 0 | 0 | | | | RTL and model | | logic (Icarus) |
+| setup slack, slow and fast corners, 5 % derate | 0 ns | 0.377 ns | | | | routed logic | | flow |
+| hold slack, the same | 0 ns | 0.213 ns | | | | routed logic | | flow |
+| detailed-route violations | 0 | 0 | | | | routed logic | | flow |
 
-The held rows are the project's own. They hold the discharge abort on transistors, with the comparator input held 50 mV below VSTART, so that it never reports CAP above VSTART.
+The held rows and the start-up row are the project's own. They hold the discharge abort on transistors, with the comparator input held 50 mV below VSTART, so that it never reports CAP above VSTART.
 
 The drawn core is 138.24 by 131.32 um (18,153 um2). It has no error in the kit's KLayout DRC deck or in Magic's full rules, and LVS matches 167 devices and 13 ports. Density and antenna rules are not run. The plot below is made from the GDS by `make layout-png`.
 
 ![drawn core](doc/mustra_core_layout.png)
 
-The power figure combines 0.234 mW of analogue power from a 2 us whole-circuit run, 0.168 mW of logic power when idle and 0.232 mW when counting (the logic synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists), weighted by the measured busy fraction of 0.208.
+The power figure combines 0.234 mW of analogue power from a 2 us whole-circuit run, 0.169 mW of logic power when idle and 0.232 mW when counting (the logic synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists), weighted by the measured busy fraction of 0.210. The power bench keeps its own Yosys netlist, because it runs beside the flow and benches share no results.
 
-The whole codes of MAX - MIN can only read 121, 125 or 129 ps, so the conv bench also prints the analogue stretch of every conversion, the discharge time to the comparator's trip over the steered charge window, and the slope between the two end conversions. The core's own stretch bench charges six times from 4 to 8 ns and prints how far each discharge time lies from a straight line through all six, in bins of the input. Both ends lie below the line and the middle above it. The bow is -0.19 to +0.15 LSB at tt on the extracted core and -0.10 to +0.08 LSB on its schematic (`signoff sim signoff/mustra_core.toml stretch --corner tt`, with and without `--schematic`), and the conv bench shows the same shape at tt. It is largest at ff (-0.28 to +0.23 LSB). Its cause is not proven yet. One candidate is the fast cascodes. Once CAP is high enough to push the fast steering switch out of saturation, the common node FS follows CAP, and the cascodes' sources (FD0 to FD3) rise with it, by 2.3 mV in a 4 ns charge and 7.3 mV in an 8 ns charge at tt (read from FD0 in a scratch copy of the stretch bench that saves that net, extracted core). Each of these nets carries about 375 fF of wiring in the drawn array, so the charge that they take from the fast current grows faster than the charge time.
+The model bench simulates the currents on CAP against its voltage, the capacitance on CAP in charge and in discharge, the comparator's thresholds and delays against the input slope, and the steering edges with the charge they leave on CAP, writes the model's parameters, converts the six intervals of the conv bench in the model and on transistors, and puts 20,000 hits uniform in phase through the model for code density. The model's trip times lie within 0.05 of a code of the transistors' at every corner, and a whole code differs by one at ss, where the 7.2 ns conversion trips close to a clock edge. The model runs with the RTL of the logic in Icarus, and the self-checking logic bench (`tests/rtl/mustra_logic_tb.sv`) sweeps the hit in 1 ps steps across both clock edges, drops hits into every state, holds and sticks the comparator, resets in every state, and checks every timestamp against the hit within 1 LSB. The control logic goes through the kit's stock OpenROAD flow (`flow/`) at sky130_fd_sc_hd's ss 100 C 1.60 V and ff -40 C 1.95 V corners with a 5 % derate, to 1,294 um2 of cells on a 70 x 70 um die. The flow's own LVS step fails as installed and is left out.
+
+The whole codes of MAX - MIN can only read 121, 125 or 129 ps, so the conv bench also prints the analogue stretch of every conversion, the discharge time to the comparator's trip over the steered charge window, and the slope between the two end conversions. The core's own stretch bench charges six times from 4 to 8 ns and prints how far each discharge time lies from a straight line through all six, in bins of the input. Both ends lie below the line and the middle above it. The bow is -0.19 to +0.15 LSB at tt on the extracted core and -0.10 to +0.08 LSB on its schematic (`signoff sim signoff/mustra_core.toml stretch --corner tt`, with and without `--schematic`), and the conv bench shows the same shape at tt. It is largest at ff (-0.28 to +0.23 LSB). Its cause is not proven yet. The model reproduces it (INL 0.31 LSB at tt, 0.45 LSB at ff) from the capacitance on CAP, which the model bench takes from the AC admittance of CAP: with the fast current steered onto CAP it rises from 1.28 pF at 0.5 V to 1.34 pF at 0.8 V at tt, while with the slow current it stays within 0.3 % over the same range (model/params_tt.txt). An earlier candidate was the charge taken by the fast cascodes' source nets FD0 to FD3, about 375 fF of wiring each, once the fast steering switch leaves saturation and FS follows CAP. In a scratch copy whose VCP diode had its drain and source swapped, so that VCP falls towards ground and the cascodes leave saturation over the swing, the core's stretch bench read the same bow at tt, -0.19 to +0.15 LSB (VCP itself was not probed), so those nets are not the main cause.
+
+The planted faults are patches that the sign-off applies to a copy. A Miller capacitor drawn at a quarter of its size must fail the stability row. A second hit-synchroniser stage ends the charge one clock edge late, which moves every timestamp by a period, and the logic bench reported 7628 failures. The comparator's tail devices drawn 0.5 um wide instead of 4 um make the comparator report the charge about 9 ns late, so the logic aborts the shorter conversions with CODE 127, and the model's code density, whose comparator delays come from the comparator on that bias, read a DNL of 4.5, 10.7, 2.3 and 10.3 LSB at tt, ss, ff and ss_lowcap. In code density CODE 127 counts as a code of its own, because its hits lie inside the period. The core's layout fault opens a dummy's gate, which LVS catches.
 
 Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every row was met there (doc/crossed-corners.md). The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md. In it 29 of 30 samples meet the 1 LSB limit of the calibrated error, and sample 19 reads 1.2 LSB, the bow above on top of the quantisation of its codes (MIN 39, MAX 71). The five samples that sign-off holds read 0.4 to 0.8 LSB. The comparator's trip, taken as CAP less VSTART at its output edge, spreads from -23.1 to +5.6 mV (sigma 6.5 mV), and MIN and MAX each over 6 codes.
 
-A whole-circuit conversion run with the extracted core took 303 to 466 s of ngspice analysis time in two such sign-offs, where nine ran side by side, against 80 to 100 s with the schematic core. That is more than the 5 CPU-minutes that the plan budgets. The whole of `.ci/run` took 18 to 23 minutes on 8 cores.
-
-The rows for DNL, INL and the model's agreement, the logic bench around the model and the flow's slack and routing are not built yet. They stand in `signoff/pending` with the other open parts.
+A whole-circuit conversion run with the extracted core took 399 to 403 s of ngspice analysis time in the sign-off of commit 1e7ec0b, against 80 to 100 s with the schematic core. That is more than the 5 CPU-minutes that the plan budgets. The model bench runs that conversion again at each corner, beside its block simulations, and took 720 to 779 s of analysis time. The whole of `.ci/run` took 29 minutes on 8 cores.
 
 ## Sign-off
 
@@ -89,13 +102,33 @@ make crossed
 make mismatch
 ```
 
+The model's testbench, and 200,000 hits through the model at tt, which rewrites doc/density-sweep.md:
+
+```
+make model
+make density-sweep
+```
+
+The logic bench with the reset test, and the OpenROAD flow of the logic with its figures:
+
+```
+make logic
+make flow-figures
+```
+
+The datasheet's plots, from a tt folder of the model bench (matplotlib):
+
+```
+python3 scripts/datasheet_plots.py build/signoff/mustra/spec/model/tt
+```
+
 The tests (Python, Icarus and the whole sign-off of both configurations), as CI runs them:
 
 ```
 make test
 ```
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest, and klayout where the kit's Python lacks it) and checks that ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout, signoff and the sky130A kit are on the machine before it calls `make test`, which builds the GDS before the sign-off.
+`.ci/run` installs the Python packages (numpy, scipy, pytest, and klayout where the kit's Python lacks it) and checks that ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with the flow scripts under FLOW_HOME, signoff and the sky130A kit are on the machine before it calls `make test`, which builds the GDS before the sign-off.
 
 ## Ports
 
@@ -117,8 +150,10 @@ make test
 | `cells/` | one SPICE subcircuit for each analogue block, and `mustra_top.spice`, which joins them with the logic |
 | `layout/` | the klayout.db script that draws the core, and the script that plots it |
 | `rtl/` | control logic in SystemVerilog and its d_cosim wrapper |
-| `benches/` | ngspice decks of the conv, held, mirror, stability, comparator, noise and core stretch benches |
-| `scripts/` | post-processing of the conversion bench, calibration arithmetic, the power command, the synthesis script, and the crossed-corner and mismatch records |
-| `tests/` | Python tests, Icarus tests of the logic and the planted faults |
+| `model/` | the real-number model of the analogue part, its testbench, and its typical parameters |
+| `flow/` | configuration and constraints of the OpenROAD flow of the logic |
+| `benches/` | ngspice decks of the conv, held, startup, mirror, stability, comparator, noise, power and core stretch benches, and the model bench's block simulations |
+| `scripts/` | post-processing of the conversion bench, calibration and code density, the model, power and flow commands, the synthesis script, the datasheet's plots, and the crossed-corner, mismatch and density-sweep records |
+| `tests/` | Python tests, Icarus tests and the logic bench, and the planted faults |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
-| `doc/` | the design review table, the crossed-corner and mismatch records, the layout plot and notes on design failures met on the way |
+| `doc/` | the datasheet and its plots, the design review table, the crossed-corner, mismatch and density-sweep records, the layout plot and notes on design failures met on the way |
