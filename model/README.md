@@ -45,4 +45,4 @@ where ready_edge is k of the rising edge at first_edge_ps + k x period_ps at whi
 
 ## Fidelity
 
-The model bench compares the model's six conversions at each corner with the same conversions on transistors (the whole circuit with the extracted core). The figures below are from the model bench's runs of 2026-12-20 at tt, ss, ff and ss_lowcap (`signoff sim signoff/mustra.toml model --corner C`), with the triangle of the comparator simulation at its earlier +-8 mV, The sign-off of commit 1e7ec0b, with the present triangle of +-30 mV, put the trip times of the model and the transistors within 0.05 of a code of each other at every corner. In the steering block simulation the model's trip after the long discharge lands within 25 ps of the comparator's. Against the whole circuit the model's trips lie within 0.35 ns of discharge time (0.09 LSB) at every interval and corner, up to 0.17 ns early at tt and up to 0.33 ns late at ss and ss_lowcap, so the calibrated fractions agree within 0.05 LSB. A whole code can still differ by one where the transistors' trip falls within that margin of a clock edge. The cause of the remaining offset is not proven. The block simulations do not reproduce the whole circuit's history (the previous conversion 380 ns earlier, the slow bias nodes, the logic's bridges), and a discharge that follows charges 60 ns apart already differs from one after a single charge by about 0.1 mV.
+The model bench compares the model's six conversions at each corner with the same conversions on transistors (the whole circuit with the extracted core). The figures below are from the model bench's runs of 2026-12-20 at tt, ss, ff and ss_lowcap (`signoff sim signoff/mustra.toml model --corner C`), with the triangle of the comparator simulation at its earlier +-8 mV. The sign-off of commit 1e7ec0b, with the present triangle of +-30 mV, put the trip times of the model and the transistors within 0.05 of a code of each other at every corner. In the steering block simulation the model's trip after the long discharge lands within 25 ps of the comparator's. Against the whole circuit the model's trips lie within 0.35 ns of discharge time (0.09 LSB) at every interval and corner, up to 0.17 ns early at tt and up to 0.33 ns late at ss and ss_lowcap, so the calibrated fractions agree within 0.05 LSB. A whole code can still differ by one where the transistors' trip falls within that margin of a clock edge. The cause of the remaining offset is not proven. The block simulations do not reproduce the whole circuit's history (the previous conversion 380 ns earlier, the slow bias nodes, the logic's bridges), and a discharge that follows charges 60 ns apart already differs from one after a single charge by about 0.1 mV.
