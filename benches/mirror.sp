@@ -38,8 +38,8 @@ XCORE vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_cor
 * amplifier tail diodes as seen by ibuf and icmp
 VMIBUF vdd ibuf_top 0
 VMICMP vdd icmp_top 0
-XLB ibuf ibuf ibuf_top vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 nf=1
-XLC icmp icmp icmp_top vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 nf=1
+XLB ibuf ibuf ibuf_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 nf=1
+XLC icmp icmp icmp_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 nf=1
 
 * reset starts 30 mV below vstart
 .ic v(cap)=0.32

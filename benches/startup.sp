@@ -25,7 +25,7 @@ xcomparator vdd 0 cap vstart comp icmp mustra_comparator
 ccomp comp 0 5f
 
 .control
-save v(vgn) v(vcn) v(vcp) v(xcore.vgp) v(dump) v(cap)
+save v(vgn) v(vcn) v(vcp) v(xcore.vgp) v(ibuf) v(icmp) v(dump) v(cap)
 * every node starts at 0 V, as after power-up
 tran 10n $&stop_time 0 20n uic
 rusage time > startup_cpu.txt
@@ -34,7 +34,7 @@ rusage time > startup_cpu.txt
 let failures = 0
 let slowest = 0
 let vgp = v(xcore.vgp)
-foreach node vgn vcn vcp vgp dump
+foreach node vgn vcn vcp vgp ibuf icmp dump
   let wave = $node
   let final = wave[length(wave)-1]
   let early = mean(wave[length(wave)-20,length(wave)-1])

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import code_density  # noqa: E402
 from calibration import Calibration  # noqa: E402
 from conv_figures import cpu_seconds, parse_events  # noqa: E402
-from spice_run import MeasurementError, deck_text, read_columns, run, simulate  # noqa: E402
+from spice_run import MeasurementError, deck_text, read_columns, run, simulate, top_netlist  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_PS = 4000.0
@@ -580,16 +580,6 @@ def run_blocks(work, includes, vdd):
     return parameters, figures, cpu
 
 
-def top_netlist(work):
-    top = ROOT / "cells/mustra_top.spice"
-    logic = ROOT / "build/rtl/mustra_ctrl_cosim.vvp"
-    if not logic.is_file():
-        raise MeasurementError(f"{logic} is missing (make rtl)")
-    path = work / "mustra_top.spice"
-    path.write_text(top.read_text().replace("$ROOT", str(ROOT)))
-    return path
-
-
 def transistor_conversions(work, includes, result):
     """The conversion bench's deck on transistors; result gets its events or its error."""
     try:
@@ -597,7 +587,7 @@ def transistor_conversions(work, includes, result):
         deck = deck_text(ROOT / "benches/conv.sp", includes)
         if deck.count(TOP_INCLUDE) != 1:
             raise MeasurementError(f"benches/conv.sp does not include the whole circuit as {TOP_INCLUDE!r}")
-        deck = deck.replace(TOP_INCLUDE, f".include {top_netlist(work)}")
+        deck = deck.replace(TOP_INCLUDE, f".include {top_netlist(work, includes[1])}")
         simulate(work, "conv", deck)
         result["events"] = parse_events(work / "conv_events.txt")
         result["cpu"] = cpu_seconds(work / "conv_cpu.txt")

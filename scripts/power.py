@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_run import MeasurementError, deck_text, read_columns, run, simulate  # noqa: E402
+from spice_run import MeasurementError, deck_text, read_columns, run, simulate, top_netlist  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 LOGIC_DECK = BENCHES / "power_logic.sp"
@@ -18,7 +18,6 @@ SUPPLY_PINS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 CODE_VECTORS = [f"v(code{bit})" for bit in range(6, -1, -1)]
 OVERFLOW = 127
 TOP_HITS = ["hit1_time", "hit2_time"]
-LEAF_CELLS = ["mustra_bias", "mustra_core", "mustra_buffer", "mustra_comparator", "mustra_drive"]
 
 # the kit's cell netlists carry no junction areas, so every transistor gets a
 # drain and a source this long (contacted diffusion of an hd cell) to avoid
@@ -271,23 +270,6 @@ def logic_power(work, header, vdd):
 
 
 # whole circuit
-
-def top_netlist(work, netlist_path):
-    top = Path("cells/mustra_top.spice")
-    if not top.is_file():
-        raise MeasurementError("cells/mustra_top.spice does not exist yet")
-    model = Path("build/rtl/mustra_ctrl_cosim.vvp")
-    if not model.is_file():
-        raise MeasurementError(f"{model} is missing (make rtl)")
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist_path).read_text(),
-                             re.MULTILINE | re.IGNORECASE))
-    missing = [cell for cell in LEAF_CELLS if cell not in defined]
-    if missing:
-        raise MeasurementError("the bench's cell list lacks " + ", ".join(missing))
-    text = top.read_text().replace("$ROOT", str(Path.cwd()))
-    (work / "mustra_top.spice").write_text(text)
-    return work / "mustra_top.spice"
-
 
 def analog_power(work, header, netlist, vdd):
     top = top_netlist(work, netlist)

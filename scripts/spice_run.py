@@ -11,6 +11,10 @@ from pathlib import Path
 import numpy as np
 
 
+ROOT = Path(__file__).resolve().parent.parent
+LEAF_CELLS = ["mustra_bias", "mustra_core", "mustra_buffer", "mustra_comparator", "mustra_drive"]
+
+
 class MeasurementError(Exception):
     pass
 
@@ -82,3 +86,19 @@ def read_columns(path, names):
         raise MeasurementError(f"{path}: time runs backwards")
     scale = "time" if header[0] == "time" else header[0]
     return {name: data[:, index] for index, name in enumerate([scale] + list(names))}
+
+
+def top_netlist(work, netlist_path):
+    """The whole circuit for a run folder, with the path of the logic's compiled RTL filled in."""
+    top = ROOT / "cells/mustra_top.spice"
+    logic = ROOT / "build/rtl/mustra_ctrl_cosim.vvp"
+    if not logic.is_file():
+        raise MeasurementError(f"{logic} is missing (make rtl)")
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist_path).read_text(),
+                             re.MULTILINE | re.IGNORECASE))
+    missing = [cell for cell in LEAF_CELLS if cell not in defined]
+    if missing:
+        raise MeasurementError("the bench's cell list lacks " + ", ".join(missing))
+    path = Path(work) / "mustra_top.spice"
+    path.write_text(top.read_text().replace("$ROOT", str(ROOT)))
+    return path
