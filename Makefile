@@ -1,7 +1,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-GDS := build/gds/mustra_core.gds
+LAYOUTS := $(wildcard layout/mustra_*.py)
+GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl gds layout-png test test-python test-rtl logic synth signoff convert clean crossed mismatch
@@ -16,13 +17,13 @@ build/rtl/mustra_ctrl_cosim.vvp: rtl/mustra_ctrl.sv rtl/mustra_ctrl_cosim.sv
 
 gds: $(GDS)
 
-$(GDS): layout/mustra_core.py
+build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
-	$(KLAYOUT_PYTHON) layout/mustra_core.py $@
+	$(KLAYOUT_PYTHON) $< $@
 
 # the committed plot of the drawn core
 layout-png: $(GDS)
-	$(KLAYOUT_PYTHON) layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/mustra_core.gds doc/mustra_core_layout.png
 
 test: rtl gds test-python test-rtl signoff
 
