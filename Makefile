@@ -5,9 +5,17 @@ LAYOUTS := $(wildcard layout/mustra_*.py)
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds layout-png test test-python test-rtl logic synth signoff convert clean crossed mismatch
+.PHONY: all setup rtl gds layout-png test test-python test-rtl logic synth signoff convert clean crossed mismatch
 
 all: rtl gds
+
+# python packages that the scripts and tests import
+setup: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: build/rtl/mustra_ctrl_cosim.vvp
 
@@ -25,9 +33,9 @@ build/gds/%.gds: layout/%.py
 layout-png: $(GDS)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/mustra_core.gds doc/mustra_core_layout.png
 
-test: rtl gds test-python test-rtl signoff
+test: setup rtl gds test-python test-rtl signoff
 
-test-python:
+test-python: setup
 	$(PYTHON) -m pytest -q tests
 
 test-rtl: rtl
@@ -53,10 +61,10 @@ synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
 
-signoff: rtl gds
+signoff: setup rtl gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-convert: rtl
+convert: setup rtl
 	signoff sim signoff/mustra.toml conv --corner tt --samples 0
 
 clean:

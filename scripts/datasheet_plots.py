@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet from one run folder of the model bench.
+"""Plots of the datasheet from one corner's run folders of the density and model benches.
 
-    python3 scripts/datasheet_plots.py RUN [OUT]
+    python3 scripts/datasheet_plots.py DENSITY MODEL [OUT]
 
-RUN is a corner's folder of the model bench, e.g. build/signoff/mustra/spec/model/tt; the plots go
-to OUT (doc/ by default), each with its run folder in its metadata.
+DENSITY and MODEL are a corner's folders of the two benches, e.g. build/signoff/mustra/spec/density/tt
+and build/signoff/mustra/spec/model/tt; the plots go to OUT (doc/ by default), each with its run
+folder in its metadata.
 """
 
 import os
@@ -39,11 +40,11 @@ def save(figure, path, run):
     print(f"wrote {path}")
 
 
-def transfer(run, record, result, out):
+def transfer(run, model_run, record, result, out):
     intervals = (record.first_edge_ps + record.ready_edge * record.period_ps - record.hit_ps) / 1000
     kept = record.code != 127
     errors, _ = timestamp_errors(record, result)
-    _, conversions = parse_events(run / "conv" / "conv_events.txt")
+    _, conversions = parse_events(model_run / "conv" / "conv_events.txt")
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 6), sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
@@ -63,7 +64,7 @@ def transfer(run, record, result, out):
     figure.suptitle(f"Code and calibrated error against interval, MIN {result.min_code:.2f}, "
                     f"MAX {result.max_code:.2f}")
     figure.tight_layout()
-    save(figure, out / "transfer.png", run)
+    save(figure, out / "transfer.png", f"{run} and {model_run}")
 
 
 def linearity(run, result, out):
@@ -106,14 +107,14 @@ def conversion(run, out):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 1
-    run = Path(argv[1])
-    out = Path(argv[2]) if len(argv) == 3 else Path("doc")
+    run, model_run = Path(argv[1]), Path(argv[2])
+    out = Path(argv[3]) if len(argv) == 4 else Path("doc")
     record = read_raw(run / "density.raw")
     result = measure(record)
-    transfer(run, record, result, out)
+    transfer(run, model_run, record, result, out)
     linearity(run, result, out)
     conversion(run, out)
     return 0

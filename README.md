@@ -116,10 +116,10 @@ make logic
 make flow-figures
 ```
 
-The datasheet's plots, from a tt folder of the model bench (matplotlib):
+The datasheet's plots, from the tt folders of the density and model benches (matplotlib):
 
 ```
-python3 scripts/datasheet_plots.py build/signoff/mustra/spec/model/tt
+python3 scripts/datasheet_plots.py build/signoff/mustra/spec/density/tt build/signoff/mustra/spec/model/tt
 ```
 
 The tests (Python, Icarus and the whole sign-off of both configurations), as CI runs them:
