@@ -61,8 +61,21 @@ synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
 
+# the configurations run side by side, each into its own build/signoff/NAME, and each log is
+# printed whole once all have ended
 signoff: setup rtl gds
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty)"; fi
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+	  [ "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed" >&2; status=1; }; \
+	done; exit $$status
 
 convert: setup rtl
 	signoff sim signoff/mustra.toml conv --corner tt --samples 0

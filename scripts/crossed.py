@@ -33,7 +33,7 @@ CASES = [
 ]
 
 # longest first, so that the pool ends together
-BENCHES = ["conv", "stability", "comparator", "mirror", "noise"]
+BENCHES = ["conv", "trim", "stability", "stretch", "comparator", "mirror", "noise"]
 
 COLUMNS = {
     "mirror": [("ratio", "ratio"), ("if_change_pct", "I_F change (%)"),
@@ -47,6 +47,11 @@ COLUMNS = {
     "comparator": [("comparator_delay_ns", "delay (ns)"), ("hysteresis_mv", "hysteresis (mV)"),
                    ("comparator_threshold_mv", "threshold (mV)")],
     "noise": [("jitter_ps", "jitter (ps)"), ("jitter_comparator_ps", "comparator part (ps)")],
+    "trim": [("stretch_code16", "stretch at 16"), ("trim_code", "code"), ("trim_stretch", "trimmed stretch"),
+             ("trim_residual_signed_pct", "residual (%)"), ("stretch_code0", "stretch at 0"),
+             ("stretch_code31", "stretch at 31"), ("trim_monotonic_faults", "monotonic faults")],
+    "stretch": [("stretch", "stretch"), ("bin_ps", "bin (ps)"), ("line_above_lsb", "above line (LSB)"),
+                ("line_below_lsb", "below line (LSB)")],
     "conv": [("good_conversions", "good"), ("cal_error_lsb", "cal. error (LSB)"),
              ("bin_ps", "bin (ps)"), ("dead_time_ns", "dead time (ns)"),
              ("codes", "codes 1 to 6"), ("stretch_slope", "stretch slope"),
@@ -66,6 +71,13 @@ NOTES = {
               "0.30 to 0.85 V, relative to its value at mid-swing.",
     "noise": "Input-referred rms time noise, an estimate from .noise, and the comparator's part "
              "of it.",
+    "trim": "The stretch is the slope of the discharge time against the charge window between a "
+            "4 ns and an 8 ns charge. The stretch at 16 and the trimmed stretch are simulated; the "
+            "stretches at codes 0 and 31 are the one at 16 scaled by the fast current of each code "
+            "from the operating-point table. The residual is the trimmed stretch's distance from 32.",
+    "stretch": "The core's stretch bench with its six charges from 4 to 8 ns: the slope between "
+               "the end charges, the bin that it gives, and each discharge time's distance from a "
+               "straight line through all six, in bins of the input.",
 }
 
 # figures that the stability bench printed before the comparator left it
