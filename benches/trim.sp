@@ -62,7 +62,7 @@ xcomparator vdd 0 cap vstart comp icmp mustra_comparator
 ccomp comp 0 5f
 
 .control
-save v(cap) v(fcap_b) v(scap)
+save v(cap) v(fcap_b) v(scap) i(vhold)
 * loop variables live in their own plot, each analysis makes a plot of its own
 set curplot = new
 set scratch = $curplot
