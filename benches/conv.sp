@@ -40,7 +40,16 @@ Vhit hit_source 0 pwl(0 0
 + {hit_6-edge/2} 0 {hit_6} {vdd/2} {hit_6+nudge} {vdd/2+nudge*vdd/edge} {hit_6+edge/2} {vdd} {hit_6+hit_width} {vdd} {hit_6+hit_width+edge} 0)
 Rhit hit_source hit 50
 
-xdut vdd 0 clk rst_n hit iref vstart ready code6 code5 code4 code3 code2 code1 code0 mustra_top
+* ratio trim at its nominal code 16
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+rtrim4 trim_high trim4 50
+rtrim3 trim_low trim3 50
+rtrim2 trim_low trim2 50
+rtrim1 trim_low trim1 50
+rtrim0 trim_low trim0 50
+
+xdut vdd 0 clk rst_n hit iref vstart ready code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 mustra_top
 
 * phy input pins and route
 Cready ready 0 10f

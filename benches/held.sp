@@ -30,9 +30,18 @@ rrst rst_source rst_n 50
 vhit hit_source 0 pwl(0 0 {hit_time-edge/2} 0 {hit_time} {vdd/2} {hit_time+nudge} {vdd/2+nudge*vdd/edge} {hit_time+edge/2} {vdd} {hit_time+20n} {vdd} {hit_time+20n+edge} 0)
 rhit hit_source hit 50
 
+* ratio trim at its nominal code 16
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+rtrim4 trim_high trim4 50
+rtrim3 trim_low trim3 50
+rtrim2 trim_low trim2 50
+rtrim1 trim_low trim1 50
+rtrim0 trim_low trim0 50
+
 * analogue blocks
 xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
+xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd 0 cap dump ibuf mustra_buffer
 xcomparator vdd 0 held vstart comp icmp mustra_comparator
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst mustra_drive

@@ -31,9 +31,18 @@ RSCAP scap_src scap 500
 RSDUMP sdump_src sdump 500
 RRST rst_src rst 500
 
+* ratio trim at its nominal code 16
+VTRIM_HIGH trim_high 0 {vdd}
+VTRIM_LOW trim_low 0 0
+RTRIM4 trim_high trim4 500
+RTRIM3 trim_low trim3 500
+RTRIM2 trim_low trim2 500
+RTRIM1 trim_low trim1 500
+RTRIM0 trim_low trim0 500
+
 * bias and core
 XBIAS vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
-XCORE vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
+XCORE vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 
 * amplifier tail diodes as seen by ibuf and icmp
 VMIBUF vdd ibuf_top 0

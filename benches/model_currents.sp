@@ -29,8 +29,17 @@ rscap scap_source scap 500
 rsdump sdump_source sdump 500
 rrst rst_source rst 500
 
+* ratio trim at its nominal code 16
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+rtrim4 trim_high trim4 500
+rtrim3 trim_low trim3 500
+rtrim2 trim_low trim2 500
+rtrim1 trim_low trim1 500
+rtrim0 trim_low trim0 500
+
 xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
+xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 
 * amplifier bias loads, as the buffer and comparator mirrors present them
 xbuffer_diode ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

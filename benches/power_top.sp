@@ -30,7 +30,16 @@ vhit hit_source 0 pwl(0 0
 + {hit2_time} 0 {hit2_time+edge} {vdd} {hit2_time+hit_width} {vdd} {hit2_time+hit_width+edge} 0)
 rhit hit_source hit 50
 
-xtop vdd 0 clk rst_n hit iref vstart ready code6 code5 code4 code3 code2 code1 code0 mustra_top
+* ratio trim at its nominal code 16
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+rtrim4 trim_high trim4 50
+rtrim3 trim_low trim3 50
+rtrim2 trim_low trim2 50
+rtrim1 trim_low trim1 50
+rtrim0 trim_low trim0 50
+
+xtop vdd 0 clk rst_n hit iref vstart ready code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 mustra_top
 
 * register of the PHY
 cready ready 0 10f

@@ -53,9 +53,18 @@ lbreak dump xbuffer.fb 1G
 cbreak xbuffer.fb break_source 1
 vbreak break_source 0 dc 0 ac 1
 
+* ratio trim at its nominal code 16
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+rtrim4 trim_high trim4 500
+rtrim3 trim_low trim3 500
+rtrim2 trim_low trim2 500
+rtrim1 trim_low trim1 500
+rtrim0 trim_low trim0 500
+
 * core with its bias and the buffer
 xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
+xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd_buf 0 cap dump ibuf mustra_buffer
 cibuf ibuf 0 20f
 cicmp icmp 0 20f

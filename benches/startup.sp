@@ -17,8 +17,15 @@ rchg chg 0 50
 rdis dis 0 50
 rrstc rstc_b 0 50
 
+* ratio trim at its nominal code 16, high with the supply
+rtrim4 vdd trim4 50
+rtrim3 trim3 0 50
+rtrim2 trim2 0 50
+rtrim1 trim1 0 50
+rtrim0 trim0 0 50
+
 xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
+xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd 0 cap dump ibuf mustra_buffer
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst mustra_drive
 xcomparator vdd 0 cap vstart comp icmp mustra_comparator

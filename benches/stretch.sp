@@ -55,9 +55,18 @@ vrstc rstc_source 0 pwl(0 0
 + {start_6-edge/2} 0 {start_6+edge/2} {vdd} {start_6+charge_6+hold_6-edge/2} {vdd} {start_6+charge_6+hold_6+edge/2} 0)
 rrstc rstc_source rstc_b 50
 
+* ratio trim at its nominal code 16
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+rtrim4 trim_high trim4 50
+rtrim3 trim_low trim3 50
+rtrim2 trim_low trim2 50
+rtrim1 trim_low trim1 50
+rtrim0 trim_low trim0 50
+
 * core with its bias, buffer and drive
 xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
+xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd 0 cap dump ibuf mustra_buffer
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst mustra_drive
 

@@ -1,4 +1,4 @@
-.subckt mustra_core VDD VSS VGN VCN VCP CAP DUMP VSTART FCAP_B FDUMP_B SCAP SDUMP RST
+.subckt mustra_core VDD VSS VGN VCN VCP CAP DUMP VSTART FCAP_B FDUMP_B SCAP SDUMP RST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * slow sink
 * 24 um2 units: 0.7 % sigma at gm/id 10, l=20 for a flat output curve
@@ -30,7 +30,7 @@ XD3 PD VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=
 * the diode is closed over its cascode so that its units sit at the drain voltage of the fast array
 XDC VGP VCP PD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6 nf=1
 
-* fast array, four groups of 32 units
+* fast array, 120 base units over the four cascode groups
 XF000 FD0 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF001 FD0 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF002 FD0 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
@@ -94,7 +94,7 @@ XF059 FD1 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 
 XF060 FD1 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF061 FD1 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF062 FD1 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF063 FD1 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XF063 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF064 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF065 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF066 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
@@ -121,12 +121,12 @@ XF086 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 
 XF087 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF088 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF089 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF090 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF091 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF092 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF093 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF094 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF095 FD2 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XF090 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XF091 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XF092 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XF093 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XF094 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XF095 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF096 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF097 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF098 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
@@ -151,14 +151,41 @@ XF116 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 
 XF117 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF118 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 XF119 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF120 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF121 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF122 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF123 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF124 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF125 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF126 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
-XF127 FD3 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+
+* ratio trim, 8 4 2 1 and a half unit
+* each group's gates switch between vgp and vdd, so no switch sits in the fast path
+XTRIM4_0 FD0 TRIM4_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM4_1 FD0 TRIM4_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM4_2 FD0 TRIM4_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM4_3 FD0 TRIM4_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM4_4 FD2 TRIM4_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM4_5 FD2 TRIM4_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM4_6 FD2 TRIM4_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM4_7 FD2 TRIM4_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM3_0 FD1 TRIM3_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM3_1 FD1 TRIM3_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM3_2 FD3 TRIM3_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM3_3 FD3 TRIM3_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM2_0 FD2 TRIM2_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM2_1 FD2 TRIM2_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM1_0 FD2 TRIM1_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+* half unit as two units in series, a double length at the unit's own width,
+* so no narrow-width effect moves it off half
+XTRIM0_TOP TRIM0_MID TRIM0_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+XTRIM0_BOTTOM FD1 TRIM0_GATE TRIM0_MID VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
+
+* trim switches, an inverter with its nmos source on vgp
+* 0.5 um channels for a low off leakage into vgp
+XTRIM4_UP TRIM4_GATE TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XTRIM4_PASS TRIM4_GATE TRIM4 VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XTRIM3_UP TRIM3_GATE TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XTRIM3_PASS TRIM3_GATE TRIM3 VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XTRIM2_UP TRIM2_GATE TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XTRIM2_PASS TRIM2_GATE TRIM2 VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XTRIM1_UP TRIM1_GATE TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XTRIM1_PASS TRIM1_GATE TRIM1 VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XTRIM0_UP TRIM0_GATE TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XTRIM0_PASS TRIM0_GATE TRIM0 VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * fast cascodes
 * 1 um fingers as in the diode cascode, at the same current density

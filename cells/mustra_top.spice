@@ -1,7 +1,7 @@
-.subckt mustra_top VDD VSS CLK RST_N HIT IREF VSTART READY CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
+.subckt mustra_top VDD VSS CLK RST_N HIT IREF VSTART READY CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 xbias VDD VSS IREF VGN VCN VCP IBUF ICMP mustra_bias
-xcore VDD VSS VGN VCN VCP CAP DUMP VSTART FCAP_B FDUMP_B SCAP SDUMP RST mustra_core
+xcore VDD VSS VGN VCN VCP CAP DUMP VSTART FCAP_B FDUMP_B SCAP SDUMP RST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 mustra_core
 xbuffer VDD VSS CAP DUMP IBUF mustra_buffer
 xcomparator VDD VSS CAP VSTART COMP ICMP mustra_comparator
 xdrive VDD VSS CHG DIS RSTC_B FCAP_B FDUMP_B SCAP SDUMP RST mustra_drive
