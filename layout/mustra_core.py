@@ -79,7 +79,7 @@ def array_unit(name, width, length, implant, dummy):
 class Array:
     """Rows of units sharing diffusion, with one met1 track a net across every row and met2 buses down to the channel."""
 
-    def __init__(self, top, prefix, width, length, implant, supply, tracks, rows, bus_x, origin, stripes=()):
+    def __init__(self, top, prefix, width, length, implant, supply, tracks, rows, bus_x, origin, stripes=(), gates=()):
         self.top, self.width, self.length, self.supply = top, width, length, supply
         # room for the tracks and for 0.27 um between the npc of a dummy's contact and the row below
         self.pitch = width + 1.5
@@ -91,9 +91,12 @@ class Array:
         self.tracks = {net: -0.315 + index * TRACK_PITCH for index, net in enumerate(tracks)}
         self.tracks[tracks[0]] = -0.33
         self.tracks[tracks[-1]] = width + 0.485
+        # switched gates share the gate track, cut into pieces
+        for net in gates:
+            self.tracks[net] = width + 0.485
         used = [self.tracks[net] for net in tracks[:-1]]
         self.li_span = (-0.415, max(width, max(used) + 0.085))
-        self.units = len(rows[0])
+        self.units = len(rows[0][0])
         self.right = self.units * (COLUMN + length) + COLUMN
         self.bus_x = bus_x
         # an n-tap stripe after each listed row keeps every diffusion within the latch-up distance of a tap
@@ -109,29 +112,58 @@ class Array:
         self.top_y = self.row_y[-1]
 
     def draw_row(self, index, row):
-        """row: one entry a unit, None for a dummy or the drain net of an active unit; actives come in
-        drain-sharing pairs, so the column between a pair is the drain and every other column the supply."""
+        """row: (gates, columns), a gate net for each unit (None for a dummy) and a net for each
+        source and drain column (None for an inner node that leaves the row on no track)."""
+        gates, columns = row
         y = self.row_y[index]
         step = COLUMN + self.length
-        for unit, drain in enumerate(row):
-            place(self.top, self.dummy if drain is None else self.active, self.x0 + unit * step, y)
-        columns = [self.supply] * (self.units + 1)
-        for unit in range(1, self.units - 1, 2):
-            if row[unit] is not None:
-                columns[unit + 1] = row[unit]
+        for unit, gate in enumerate(gates):
+            place(self.top, self.dummy if gate is None else self.active, self.x0 + unit * step, y)
         for column, net in enumerate(columns):
             x = self.x0 + column * step + COLUMN / 2
             box(self.top, LI, x - 0.085, y + self.li_span[0], x + 0.085, y + self.li_span[1])
-            square(self.top, MCON, x, y + self.tracks[net], 0.17)
+            if net is not None:
+                square(self.top, MCON, x, y + self.tracks[net], 0.17)
+
         # only the tracks of the drains in this row, to keep the drain nets' wiring capacitance down
-        gate = list(self.tracks)[-1]
-        nets = [self.supply] if all(drain is None for drain in row) else [self.supply, *sorted(set(row) - {None}), gate]
+        nets = [self.supply, *sorted(set(columns) - {self.supply, None})]
         for net in nets:
             track = y + self.tracks[net]
             box(self.top, MET1, self.x0, track - TRACK_WIDTH / 2, self.x0 + self.right, track + TRACK_WIDTH / 2)
             for bus, x in self.bus_x:
                 if bus == net:
                     square(self.top, VIA1, self.x0 + x, track, 0.15)
+
+        # gate track in pieces, one for each run of units on one gate net; dummies between them are passed over
+        active = [(unit, gate) for unit, gate in enumerate(gates) if gate is not None]
+        runs = []
+        for unit, gate in active:
+            if runs and runs[-1][0] == gate:
+                runs[-1][2] = unit
+            else:
+                runs.append([gate, unit, unit])
+        for number, (gate, first, last) in enumerate(runs):
+            left = self.x0 if number == 0 else self.x0 + first * step + COLUMN / 2 + 0.07
+            right = self.x0 + self.right if number == len(runs) - 1 else self.x0 + (last + 1) * step + COLUMN / 2 - 0.07
+            track = y + self.tracks[gate]
+            box(self.top, MET1, left, track - TRACK_WIDTH / 2, right, track + TRACK_WIDTH / 2)
+            reached = False
+            for bus, x in self.bus_x:
+                if bus == gate and left + 0.2 < self.x0 + x < right - 0.2:
+                    square(self.top, VIA1, self.x0 + x, track, 0.15)
+                    reached = True
+            if not reached:
+                raise SystemExit(f"{gate} in row {index} reaches no bus")
+
+
+def paired(row, gate, supply):
+    """A row of drain-sharing pairs: one entry a unit, None for a dummy or the drain net of an
+    active unit; the column between a pair is the drain and every other column the supply."""
+    columns = [supply] * (len(row) + 1)
+    for unit in range(1, len(row) - 1, 2):
+        if row[unit] is not None:
+            columns[unit + 1] = row[unit]
+    return [None if drain is None else gate for drain in row], columns
 
 
 def transistor(name, model, width, length, columns, lvt=False):
@@ -273,8 +305,11 @@ def main(path):
     top = layout.create_cell("mustra_core")
 
     # channel order: nmos nets below, pmos nets above
-    nets = ["VSS", "VGN", "SD", "VCN", "SC", "SCAP", "SDUMP", "RST", "VSTART", "CAP", "DUMP", "VGP", "PD",
-            "VCP", "FS", "FCAP_B", "FDUMP_B", "FD0", "FD1", "FD2", "FD3", "VDD"]
+    bits = [4, 3, 2, 1, 0]
+    trims = [f"TRIM{bit}" for bit in bits]
+    trim_gates = [f"TRIM{bit}_GATE" for bit in bits]
+    nets = ["VSS", "VGN", "SD", "VCN", "SC", "SCAP", "SDUMP", "RST", "VSTART", "CAP", "DUMP", *trims, *trim_gates,
+            "VGP", "PD", "VCP", "FS", "FCAP_B", "FDUMP_B", "FD0", "FD1", "FD2", "FD3", "VDD"]
     channel_y = 23.5
     channel = Channel(top, nets, channel_y)
     channel_top = channel_y + len(nets) * 0.8
@@ -286,28 +321,43 @@ def main(path):
         nmos_rows.append([None, drain, drain, None])
     nmos_rows.append([None] * 4)
     nmos_bus = [(net, 43.1 + k * 0.5) for k, net in enumerate(["VSS", "SD", "VGP", "VGN"])]
+    nmos_rows = [paired(row, "VGN", "VSS") for row in nmos_rows]
     nmos = Array(top, "nmos", 1.2, 20, NSDM, "VSS", ["VSS", "SD", "VGP", "VGN"], nmos_rows, nmos_bus, (0, 0))
 
-    # pmos array: 22 rows of three drain-sharing pairs between dummy rows and dummy ends; the
-    # pairs are placed point-symmetrically about the centre, so every group's centroid is the array's
+    # pmos array: 24 rows of six units between dummy rows and dummy ends; units mirror through the
+    # centre in pairs, so the base units, the diode and the 8, 4 and 2 unit trim groups share the
+    # array's centroid. the one-unit trim and the half unit have no partner, so they sit at the
+    # centre, in the two middle rows.
     groups = ["FD0", "FD1", "FD2", "FD3"]
-    grid = {(1, 10): "PD", (1, 11): "PD"}
-    order = [(c, r) for r in range(11) for c in range(3) if (c, r) != (1, 10)]
+    drains = {}
+    order = [(c, r) for r in range(11) for c in range(3)]
     for index, (c, r) in enumerate(order):
-        grid[c, r] = grid[2 - c, 21 - r] = groups[index % 4]
-    assert all(sum(value == group for value in grid.values()) == 16 for group in groups)
-    pmos_rows = [[None] * 8]
-    for r in range(22):
-        row = [None]
-        for c in range(3):
-            row += [grid[c, r], grid[c, r]]
-        pmos_rows.append(row + [None])
-    pmos_rows.append([None] * 8)
+        drains[c, r] = drains[2 - c, 23 - r] = groups[index % 4]
+    pmos_rows = {}
+    for r in [*range(11), *range(13, 24)]:
+        pmos_rows[r] = paired([None] + [drains[c, r] for c in range(3) for _ in (0, 1)] + [None], "VGP", "VDD")
+    # trim units on the outer columns, where their gate buses pass
+    for gate, rows in [("TRIM4_GATE", (2, 8, 15, 21)), ("TRIM3_GATE", (5, 18)), ("TRIM2_GATE", (10,))]:
+        for r in rows:
+            pmos_rows[r][0][1] = gate
+            pmos_rows[23 - r][0][6] = gate
+    # middle rows: the diode pairs, the half unit's two units in series with their inner node on no
+    # track, and the one-unit trim
+    pmos_rows[11] = ([None, "VGP", "VGP", "TRIM0_GATE", "TRIM0_GATE", "VGP", None, None],
+                     ["VDD", "VDD", "PD", "VDD", None, "FD1", "VDD", "VDD", "VDD"])
+    pmos_rows[12] = ([None, None, "VGP", "TRIM1_GATE", None, "VGP", "VGP", None],
+                     ["VDD", "VDD", "VDD", "FD2", "VDD", "VDD", "PD", "VDD", "VDD"])
+    dummy_row = ([None] * 8, ["VDD"] * 9)
+    pmos_rows = [dummy_row, *(pmos_rows[r] for r in range(24)), dummy_row]
     pmos_nets = ["VDD", "FD0", "FD1", "FD2", "FD3", "PD", "VGP"]
     pmos_bus = [(net, 21.9 + k * 0.5) for k, net in enumerate(pmos_nets)]
     pmos_bus += [(net, 60.8 - k * 0.5) for k, net in enumerate(pmos_nets)]
-    pmos_y = 52.5
-    pmos = Array(top, "pmos", 1.6, 10, PSDM, "VDD", pmos_nets, pmos_rows, pmos_bus, (0, pmos_y), stripes=(3, 11, 19))
+    pmos_bus += [(gate, 17.3 + k * 0.5) for k, gate in enumerate(trim_gates[:3])]
+    pmos_bus += [(gate, 66.0 + k * 0.5) for k, gate in enumerate(trim_gates[:3])]
+    pmos_bus += [("TRIM1_GATE", 34.75), ("TRIM0_GATE", 45.0)]
+    pmos_y = channel_top + 11.4
+    pmos = Array(top, "pmos", 1.6, 10, PSDM, "VDD", pmos_nets, pmos_rows, pmos_bus, (0, pmos_y), stripes=(4, 12, 20),
+                 gates=trim_gates)
     pmos_top = pmos.top_y + 1.77
 
     # array buses down or up to the channel
@@ -323,7 +373,7 @@ def main(path):
     small_p = [("fast_cascode_0", 1.0, 1.0, 0.5, ["FD0", "FS"] * 4 + ["FD0"], "VCP", False),
                ("fast_cascode_1", 9.5, 1.0, 0.5, ["FD1", "FS"] * 4 + ["FD1"], "VCP", False),
                ("fast_cascode_2", 27.3, 1.0, 0.5, ["FD2", "FS"] * 4 + ["FD2"], "VCP", False),
-               ("fast_cascode_3", 35.3, 1.0, 0.5, ["FD3", "FS"] * 4 + ["FD3"], "VCP", False),
+               ("fast_cascode_3", 36.3, 1.0, 0.5, ["FD3", "FS"] * 4 + ["FD3"], "VCP", False),
                ("diode_cascode", 49.0, 1.0, 0.5, ["PD", "VGP"], "VCP", False),
                ("fast_cap", 64.0, 6.0, 0.35, ["CAP", "FS"], "FCAP_B", False),
                ("fast_dump", 70.0, 6.0, 0.35, ["DUMP", "FS"], "FDUMP_B", True)]
@@ -335,12 +385,22 @@ def main(path):
     # one lvtn region over the whole row, so no marker gaps narrower than the rules remain between devices
     box(top, LVTN, 0.5, row_p - 0.6, 71.0, row_p + 6.5)
 
+    # trim switch pull-ups, standard threshold for less leakage, outside the lvtn region
+    for index, (trim, gate) in enumerate(zip(trims, trim_gates)):
+        x = 72.2 + index * 2.3
+        cell, pins = transistor(f"{trim.lower()}_up", "p", 0.42, 0.5, ["VDD", gate])
+        place(top, cell, x, row_p)
+        for net, px, py in pins:
+            channel.connect(trim if net == "gate" else net, x + px, row_p + py)
+
     # small nmos row, mirrored so the stubs go up to the channel
     row_n = channel_y - 2.4
     small_n = [("slow_cascode", 17.8, 4.0, 1.0, ["SC", "SD"], "VCN", False),
                ("slow_cap", 51.5, 1.0, 0.15, ["CAP", "SC"], "SCAP", False),
                ("slow_dump", 54.5, 1.0, 0.15, ["DUMP", "SC"], "SDUMP", True),
                ("reset", 72.0, 2.0, 0.15, ["CAP", "VSTART"], "RST", False)]
+    small_n += [(f"{trim.lower()}_pass", 22.0 + index * 2.3, 0.42, 0.5, ["VGP", gate], trim, False)
+                for index, (trim, gate) in enumerate(zip(trims, trim_gates))]
     for name, x, width, length, columns, gate, mirrored in small_n:
         cell, pins = transistor(name, "n", width, length, columns)
         place(top, cell, x, row_n, mirror_x=mirrored, mirror_y=True)
@@ -353,8 +413,8 @@ def main(path):
     channel.connect("VSS", 76.0, row_n + 1.2 + 0.205)
     ring(top, TAP, NSDM, -1.5, channel_top + 0.8, 84.2, pmos_top + 1.2, pmos.stripe_y)
     box(top, NWELL, -2.5, channel_top + 0.8 - 0.41 - 0.6, 84.2 + 0.41 + 0.6, pmos_top + 1.2 + 0.41 + 0.6)
-    square(top, VIA1, 80.0, channel_top + 0.8 - 0.205, 0.15)
-    channel.connect("VDD", 80.0, channel_top + 0.8 - 0.205)
+    square(top, VIA1, 83.6, channel_top + 0.8 - 0.205, 0.15)
+    channel.connect("VDD", 83.6, channel_top + 0.8 - 0.205)
 
     # capacitor, fed by the VSS trunk running into its plate
     mim_x = 90.0
