@@ -51,7 +51,7 @@ rrstc rstc_source rstc_b 50
 * everything that hangs on cap in the whole circuit
 xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
-xbuffer vdd 0 cap dump ibuf mustra_buffer
+xbuffer vdd 0 cap dump dump ibuf fcap_b fdump_b mustra_buffer
 xcomparator vdd 0 cap vstart comp icmp mustra_comparator
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst mustra_drive
 ccomp comp 0 5f

@@ -46,17 +46,18 @@ rrst rst_source rst 500
 vcap cap_source 0 dc 0.35
 lcap cap_source cap 1G
 
-* loop break at the buffer's feedback wire
-* rfb in the buffer is opened for the ac analysis, lbreak carries the operating point to the
-* pair's gate, and cbreak drives it. Outside the ac analysis cbreak is made negligible.
-lbreak dump xbuffer.fb 1G
-cbreak xbuffer.fb break_source 1
+* loop break at the buffer's feedback pin
+* rfeedback is the wire from dump to fb, opened for the ac analysis, where lbreak carries the
+* operating point to the pin and cbreak drives it. Outside the ac analysis cbreak is made negligible.
+rfeedback dump fb 0.1
+lbreak dump fb 1G
+cbreak fb break_source 1
 vbreak break_source 0 dc 0 ac 1
 
 * core with its bias and the buffer
 xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
-xbuffer vdd_buf 0 cap dump ibuf mustra_buffer
+xbuffer vdd_buf 0 cap dump fb ibuf fcap_b fdump_b mustra_buffer
 cibuf ibuf 0 20f
 cicmp icmp 0 20f
 
@@ -70,8 +71,7 @@ set failures = 0
 
 * loop gain with the loop broken at the pair's feedback gate
 * idle has the reset switch closed and cap at vstart, the other loads hold cap near mid-swing
-let rfb_value = @r.xbuffer.rfb[resistance]
-alter @r.xbuffer.rfb[resistance] = 1e12
+alter rfeedback 1e12
 set state = ( idle charge discharge )
 foreach slot 1 2 3
   alter vfcap dc = $&vdd_value
@@ -93,7 +93,7 @@ foreach slot 1 2 3
     alter vsdump dc = 0
   end
   ac dec 50 100k 10g
-  let loop = -v(dump)/v(xbuffer.fb)
+  let loop = -v(dump)/v(fb)
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
   let ugf = -1
@@ -116,7 +116,7 @@ end
 * tracking over the swing, each load, reset switch open
 set tracking85 = 0
 set tracking75 = 0
-alter @r.xbuffer.rfb[resistance] = $&rfb_value
+alter rfeedback 0.1
 alter cbreak 1e-21
 alter vrst dc = 0
 foreach slot 1 2 3

@@ -58,7 +58,7 @@ rrstc rstc_source rstc_b 50
 * core with its bias, buffer and drive
 xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
-xbuffer vdd 0 cap dump ibuf mustra_buffer
+xbuffer vdd 0 cap dump dump ibuf fcap_b fdump_b mustra_buffer
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst mustra_drive
 
 * comparator on cap, as in the whole circuit
