@@ -1,0 +1,100 @@
+Mustra buffer loop gain with the core on its output
+
+.include ../cells/mustra_bias.spice
+.include ../cells/mustra_comparator.spice
+
+* supplies and references
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.2
+iref vdd iref 1.5625u
+riref vdd iref 1G
+ciref iref 0 1p
+vstart_source vstart_source 0 0.35
+rstart vstart_source vstart 200
+cstart vstart 0 10p
+
+* switch gates, set by alter for each load
+vfcap fcap_source 0 dc {vdd}
+rfcap fcap_source fcap_b 500
+vfdump fdump_source 0 dc 0
+rfdump fdump_source fdump_b 500
+vscap scap_source 0 dc 0
+rscap scap_source scap 500
+vsdump sdump_source 0 dc {vdd}
+rsdump sdump_source sdump 500
+vrst rst_source 0 dc 0
+rrst rst_source rst 500
+
+* cap held for the operating point only
+vcap cap_source 0 dc 0.35
+lcap cap_source cap 1G
+
+* loop broken at the feedback pin: lbreak carries the operating point, cbreak drives the pin
+lbreak dump fb 1G
+cbreak fb break_source 1
+vbreak break_source 0 dc 0 ac 1
+
+xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
+xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
+xbuffer vdd 0 cap dump fb ibuf fcap_b fdump_b mustra_buffer
+cibuf ibuf 0 20f
+xcomparator vdd 0 cap vstart comp icmp mustra_comparator
+ccomp comp 0 5f
+cicmp icmp 0 20f
+
+.csparam vdd_value={vdd}
+
+.control
+set noaskquit
+set state = ( idle charge discharge )
+let failures = 0
+let pm_worst = 1000
+foreach slot 1 2 3
+  alter vfcap dc = $&vdd_value
+  alter vfdump dc = 0
+  alter vscap dc = 0
+  alter vsdump dc = $&vdd_value
+  alter vrst dc = 0
+  alter vcap dc = 0.55
+  if $slot = 1
+    alter vrst dc = $&vdd_value
+    alter vcap dc = 0.35
+  end
+  if $slot = 2
+    alter vfcap dc = 0
+    alter vfdump dc = $&vdd_value
+  end
+  if $slot = 3
+    alter vscap dc = $&vdd_value
+    alter vsdump dc = 0
+  end
+  ac dec 50 100k 10g
+  let loop = -v(dump)/v(fb)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  let ugf = -1
+  let phase_ugf = -1000
+  meas ac ugf when loop_db=0 fall=1
+  meas ac phase_ugf find loop_phase when loop_db=0 fall=1
+  if ugf lt 0 or phase_ugf lt -900
+    let failures = failures + 1
+  end
+  let pm = 180 + phase_ugf
+  if pm gt 180
+    let pm = pm - 360
+  end
+  if pm lt pm_worst
+    let pm_worst = pm
+  end
+  let ugf_mhz = ugf/1e6
+  echo "pm_{$state[$slot]}_deg = $&pm"
+  echo "unity_gain_{$state[$slot]}_mhz = $&ugf_mhz"
+end
+
+echo "measure_failures = $&failures"
+if failures = 0
+  echo "phase_margin_deg = $&pm_worst"
+end
+.endc
+
+.end
