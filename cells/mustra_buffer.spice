@@ -3,12 +3,14 @@
 * bias mirror
 * lvt diode keeps the ibias pin at 0.66 V or more, clear of the bias sink's knee
 XBIAS IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-* tail, 12.5 uA, slews the 0.13 pF miller cap at about 95 mV/ns, twice the charge ramp
+* tail, 18.75 uA. It slews the 0.13 pF miller cap at about 140 mV/ns, and the load diode is
+* fast enough that the ramp feed-forward has settled well before a 4 ns charge ends
 XTAIL0 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XTAIL1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XTAIL2 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * input pair
-* wide and in weak inversion, so that at 0.85 V and ss the tail keeps about 90 mV. It then
+* wide and in weak inversion, so that at 0.85 V and ss the tail keeps some headroom. It then
 * runs short of current, but the loop still tracks within 2.5 mV.
 * the wells sit at vdd on purpose. The body effect raises v_sg at low input, which keeps
 * the drains clear of the nmos load down to 0.30 V at ff.
@@ -16,7 +18,7 @@ XINP X IN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58
 XINN D FB TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 
 * first stage load
-* current density set so that x sits at the output gate voltage near 25 uA of sink
+* current density set so that x sits near the gate voltage that the output sink needs
 XLOADD D D VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XLOADX X D VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 

@@ -211,7 +211,7 @@ def main(path):
         pair.append((f"pair_{index}", 0, 5.0, 1.0, ["TAIL", drain, "TAIL"], gate))
     pair.append(("dummy_right", 0, 5.0, 1.0, ["VDD", "VDD"], "VDD"))
     mirror = [("bias", 0, 4.0, 2.0, ["VDD", "IBIAS"], "IBIAS"),
-              ("tail", 0, 4.0, 2.0, ["VDD", "TAIL", "VDD"], "IBIAS"),
+              ("tail", 0, 4.0, 2.0, ["VDD", "TAIL", "VDD", "TAIL"], "IBIAS"),
               ("pull", 0, 4.0, 2.0, ["VDD", "OUT"] * 3 + ["VDD", "OUT"], "IBIAS"),
               ("feed_replica", 0, 4.0, 2.0, ["VDD", "REPLICA"], "IBIAS"),
               ("feed_cascode", 0, 4.0, 2.0, ["VDD", "CASCODE"], "IBIAS")]
