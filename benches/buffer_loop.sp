@@ -34,8 +34,17 @@ lbreak dump fb 1G
 cbreak fb break_source 1
 vbreak break_source 0 dc 0 ac 1
 
+* ratio trim at its nominal code 16
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+rtrim4 trim_high trim4 500
+rtrim3 trim_low trim3 500
+rtrim2 trim_low trim2 500
+rtrim1 trim_low trim1 500
+rtrim0 trim_low trim0 500
+
 xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
+xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd 0 cap dump fb ibuf fcap_b fdump_b mustra_buffer
 cibuf ibuf 0 20f
 xcomparator vdd 0 cap vstart comp icmp mustra_comparator
