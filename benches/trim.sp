@@ -97,43 +97,46 @@ alter @rhold[resistance] = 1e12
 alter vchg_table dc = 0
 alter vrstc_table dc = 0
 let chosen = 16
+* the second pair is left out when the nominal code is already the nearest
 foreach pass 1 2
-  let level4 = vdd_value*floor(chosen/16)
-  let level3 = vdd_value*(floor(chosen/8) - 2*floor(chosen/16))
-  let level2 = vdd_value*(floor(chosen/4) - 2*floor(chosen/8))
-  let level1 = vdd_value*(floor(chosen/2) - 2*floor(chosen/4))
-  let level0 = vdd_value*(chosen - 2*floor(chosen/2))
-  alter vtrim4 dc = $&level4
-  alter vtrim3 dc = $&level3
-  alter vtrim2 dc = $&level2
-  alter vtrim1 dc = $&level1
-  alter vtrim0 dc = $&level0
-  set code_value = "$&chosen"
-  tran 100p $&stop_time 0 100p
-  let failures = 0
-  let stretch = 0
-  foreach k 1 2
-    let start = start_$k
-    let window_open = start - 2n
-    let steer_on = -1
-    let steer_off = -1
-    let slow_on = -1
-    let crossing = -1
-    meas tran steer_on when v(fcap_b)=$&vth fall=1 td=$&window_open
-    meas tran steer_off when v(fcap_b)=$&vth rise=1 td=$&start
-    meas tran slow_on when v(scap)=$&vth rise=1 td=$&start
-    meas tran crossing when v(cap)=0.35 fall=1 td=$&slow_on
-    if steer_on lt 0 or steer_off lt steer_on or slow_on lt 0 or crossing lt slow_on
-      let failures = failures + 1
+  if $pass eq 1 or chosen ne 16
+    let level4 = vdd_value*floor(chosen/16)
+    let level3 = vdd_value*(floor(chosen/8) - 2*floor(chosen/16))
+    let level2 = vdd_value*(floor(chosen/4) - 2*floor(chosen/8))
+    let level1 = vdd_value*(floor(chosen/2) - 2*floor(chosen/4))
+    let level0 = vdd_value*(chosen - 2*floor(chosen/2))
+    alter vtrim4 dc = $&level4
+    alter vtrim3 dc = $&level3
+    alter vtrim2 dc = $&level2
+    alter vtrim1 dc = $&level1
+    alter vtrim0 dc = $&level0
+    set code_value = "$&chosen"
+    tran 100p $&stop_time 0 100p
+    let failures = 0
+    let stretch = 0
+    foreach k 1 2
+      let start = start_$k
+      let window_open = start - 2n
+      let steer_on = -1
+      let steer_off = -1
+      let slow_on = -1
+      let crossing = -1
+      meas tran steer_on when v(fcap_b)=$&vth fall=1 td=$&window_open
+      meas tran steer_off when v(fcap_b)=$&vth rise=1 td=$&start
+      meas tran slow_on when v(scap)=$&vth rise=1 td=$&start
+      meas tran crossing when v(cap)=0.35 fall=1 td=$&slow_on
+      if steer_on lt 0 or steer_off lt steer_on or slow_on lt 0 or crossing lt slow_on
+        let failures = failures + 1
+      end
+      let charge_$k = steer_off - steer_on
+      let discharge_$k = crossing - slow_on
     end
-    let charge_$k = steer_off - steer_on
-    let discharge_$k = crossing - slow_on
+    if failures eq 0
+      let stretch = (discharge_2 - discharge_1)/(charge_2 - charge_1)
+    end
+    set stretch_value = "$&stretch"
+    set failure_count = "$&failures"
   end
-  if failures eq 0
-    let stretch = (discharge_2 - discharge_1)/(charge_2 - charge_1)
-  end
-  set stretch_value = "$&stretch"
-  set failure_count = "$&failures"
   setplot $scratch
   echo "stretch $code_value $stretch_value failures $failure_count"
   if $pass eq 1
