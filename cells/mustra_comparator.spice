@@ -2,9 +2,9 @@
 
 * bias mirror
 XBIAS IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-* tail, 12.5 uA, twice the bias, for the speed of the a and b nodes
-XTAIL0 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XTAIL1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* tail, 18.75 uA, three times the bias, for the speed of the a and b nodes on their drawn wiring
+XTAIL0 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+XTAIL1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 
 * input pair
 * 10 um2 in weak inversion, about 4 mV of pair offset sigma, with 0.6 V left for the tail at ss
@@ -29,16 +29,17 @@ XHYSA A OUT H VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd
 XHYSB B OUTB H VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
 * second stage
-* half the first stage current in each branch
-XMIRB P B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-XMIRA SECOND A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-XPDIO P P VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-XPOUT SECOND P VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+* twice the diode's width, so the branches carry more than the first stage's side current
+* and slew the drawn wiring on second and p within the delay budget
+XMIRB P B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+XMIRA SECOND A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+XPDIO P P VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+XPOUT SECOND P VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 
 * output inverters
-* the first one is long to limit its crowbar current on the slow edge of the second stage
-XINV1N OUTB SECOND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-XINV1P OUTB SECOND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* the first one is short, because its gate is a large part of the load on second
+XINV1N OUTB SECOND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XINV1P OUTB SECOND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
 XINV2N OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 XINV2P OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
