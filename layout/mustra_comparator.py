@@ -84,88 +84,101 @@ def fingers(name, model, width, length, columns, gates, dummies=False):
     return cell, pins, extent
 
 
+def row(top, channel, devices, model, x, y, mirror=False):
+    """Devices left to right from x, 1 um apart; returns the right end and the tallest diffusion."""
+    tallest = 0
+    for name, width, length, columns, gates, *dummies in devices:
+        cell, pins, (left, right) = fingers(name, model, width, length, columns, gates, bool(dummies))
+        x -= left
+        place(top, cell, x, y, mirror_y=mirror)
+        for net, pin_x, pin_y in pins:
+            channel.connect(net, x + pin_x, y - pin_y if mirror else y + pin_y)
+        x += right + 1.0
+        tallest = max(tallest, width)
+    return x - 1.0, tallest
+
+
+def clashes(stubs):
+    """Stubs of two nets too close, and two vias of one net that would merge on its trunk."""
+    found = []
+    for index, (net, x, y0, y1) in enumerate(stubs):
+        for other, other_x, other_y0, other_y1 in stubs[index + 1:]:
+            if other == net and abs(other_x - x) < 0.5:
+                found.append(f"{net} vias at x = {x:.2f} and {other_x:.2f} merge")
+            elif other != net and abs(other_x - x) < 0.44 and other_y0 < y1 + 0.15 and y0 < other_y1 + 0.15:
+                found.append(f"met2 stubs of {net} and {other} meet at x = {x:.2f}")
+    return found
+
+
 def main(path):
     top = layout.create_cell("mustra_comparator")
 
-    # channel order: nmos nets below, pmos nets above
-    nets = ["VSS", "SECOND", "P", "OUTB", "OUT", "A", "B", "INP", "INN", "TAIL", "H", "IBIAS", "VDD"]
-    channel_y = 0.0
-    channel = Channel(top, nets, channel_y)
-    channel_top = channel_y + len(nets) * 0.8
+    # one channel; the first stage's pmos nets on top, where the second stage has no trunks, so
+    # its pmos sit lower and its fast nodes SECOND and P stay short
+    nets = ["VSS", "SECOND", "P", "OUTB", "OUT", "A", "VDD", "B", "INP", "INN", "TAIL", "H", "IBIAS"]
+    channel = Channel(top, nets, 0.0)
+    channel_top = len(nets) * 0.8
+    second_top = (nets.index("B") + 1) * 0.8
 
-    # pmos row above the channel; the lvt devices first, under one lvtn region
+    # first stage, all lvt
     # input pair interdigitated A A B B B B A A, so both centroids fall in the middle
     pair = ["INP", "INP", "INN", "INN", "INN", "INN", "INP", "INP"]
     pair_columns = ["TAIL", "A", "TAIL", "B", "TAIL", "B", "TAIL", "A", "TAIL"]
-    # tail and bias as tail, bias, tail; the tail is the comparator's speed
-    tail_width = 4
-    row_p = channel_top + 3.0
-    pmos = [("input_pair", 5.0, 0.5, pair_columns, pair, True),
-            ("tail_0", tail_width, 2, ["VDD", "TAIL"], ["IBIAS"], False),
-            ("bias", 4, 2, ["VDD", "IBIAS"], ["IBIAS"], False),
-            ("tail_1", tail_width, 2, ["TAIL", "VDD"], ["IBIAS"], False),
-            ("hysteresis_source", 0.42, 8, ["VDD", "H"], ["IBIAS"], False),
-            ("hysteresis_switch", 0.42, 0.35, ["A", "H", "B"], ["OUT", "OUTB"], False),
-            None,
-            ("second_load", 3.0, 0.75, ["P", "VDD", "SECOND"], ["P", "P"], False),
-            ("inverter_1p", 0.84, 0.5, ["OUTB", "VDD"], ["SECOND"], False),
-            ("inverter_2p", 1.0, 0.15, ["VDD", "OUT"], ["OUTB"], False)]
-    x = 1.5
-    lvt_end = None
-    top_y = 0
-    for entry in pmos:
-        if entry is None:
-            lvt_end = x - 1.2
-            x += 1.0
-            continue
-        name, width, length, columns, gates, dummies = entry
-        cell, pins, (left, right) = fingers(name, "p", width, length, columns, gates, dummies)
-        x -= left
-        place(top, cell, x, row_p)
-        for net, px, py in pins:
-            channel.connect(net, x + px, row_p + py)
-        x += right + 1.0
-        top_y = max(top_y, width + 0.70)
-    p_end = x - 1.0
-    box(top, LVTN, 1.0, row_p - 0.8, lvt_end, row_p + top_y + 0.3)
+    tail_width = 6
+    first_stage = [("tail_0", tail_width, 2, ["VDD", "TAIL"], ["IBIAS"]),
+                   ("bias", 4, 2, ["VDD", "IBIAS"], ["IBIAS"]),
+                   ("tail_1", tail_width, 2, ["TAIL", "VDD"], ["IBIAS"]),
+                   ("hysteresis_source", 0.42, 8, ["VDD", "H"], ["IBIAS"]),
+                   ("input_pair", 5.0, 0.5, pair_columns, pair, "dummies"),
+                   ("hysteresis_switch", 0.42, 0.35, ["A", "H", "B"], ["OUT", "OUTB"])]
+    first_y = channel_top + 2.5
+    first_end, first_height = row(top, channel, first_stage, "p", 1.5, first_y)
+    first_top = first_y + first_height + 1.7
+    box(top, LVTN, 1.0, first_y - 0.8, first_end + 0.5, first_top - 0.7)
 
-    # nmos row below, mirrored so the pins face the channel
-    # loads, cross pair and second-stage mirrors in one diffusion, symmetric about its middle
-    load_columns = ["A", "VSS", "SECOND", "VSS", "A", "VSS", "B", "VSS", "P", "VSS", "B"]
-    load_gates = ["B", "A", "A", "A", "A", "B", "B", "B", "B", "A"]
-    row_n = channel_y - 3.0
-    nmos = [("load", 0.75, 0.75, load_columns, load_gates),
-            ("inverter_1n", 0.42, 0.5, ["OUTB", "VSS"], ["SECOND"]),
-            ("inverter_2n", 0.42, 0.15, ["VSS", "OUT"], ["OUTB"])]
-    x = 2.4
-    for name, width, length, columns, gates in nmos:
-        cell, pins, (left, right) = fingers(name, "n", width, length, columns, gates)
-        x -= left
-        place(top, cell, x, row_n, mirror_y=True)
-        for net, px, py in pins:
-            channel.connect(net, x + px, row_n - py)
-        x += right + 1.0
-    n_end = x - 1.0
+    # second stage and inverters
+    second_x = math.ceil(first_end * 10) / 10 + 2.5
+    second_y = second_top + 2.5
+    second_stage = [("second_load", 3.0, 0.75, ["SECOND", "VDD", "P", "VDD", "SECOND"], ["P"] * 4),
+                    ("inverter_1p", 0.84, 0.15, ["OUTB", "VDD"], ["SECOND"]),
+                    ("inverter_2p", 1.0, 0.15, ["VDD", "OUT"], ["OUTB"])]
+    second_end, second_height = row(top, channel, second_stage, "p", second_x + 1.0, second_y)
+    second_top_y = second_y + second_height + 1.7
+
+    # nmos below the channel, mirrored so the pins face it
+    # loads and cross pair in one diffusion, symmetric about its middle, under the input pair;
+    # the second-stage mirrors in the loads' unit fingers
+    nmos_y = -2.5
+    load = [("load", 0.75, 0.75, ["A", "VSS", "A", "VSS", "B", "VSS", "B"], ["B", "A", "A", "B", "B", "A"])]
+    mirrors = [("mirror", 1.5, 0.75, ["SECOND", "VSS", "P", "VSS", "SECOND"], ["A", "B", "B", "A"]),
+               ("inverter_1n", 0.42, 0.15, ["OUTB", "VSS"], ["SECOND"]),
+               ("inverter_2n", 0.42, 0.15, ["VSS", "OUT"], ["OUTB"])]
+    # starts chosen so that no two stubs of different nets meet
+    _, load_height = row(top, channel, load, "n", LOAD_X, nmos_y, mirror=True)
+    nmos_end, mirror_height = row(top, channel, mirrors, "n", second_x + MIRROR_X, nmos_y, mirror=True)
+    nmos_bottom = nmos_y - max(load_height, mirror_height) - 1.7
 
     # wells and tap rings
-    right_edge = math.ceil(max(p_end, n_end) * 10) / 10 + 1.0
-    ring(top, TAP, PSDM, 0.0, row_n - 2.0, right_edge, channel_y - 0.8)
-    square(top, VIA1, right_edge - 0.6, channel_y - 0.8 + 0.205, 0.15)
-    channel.connect("VSS", right_edge - 0.6, channel_y - 0.8 + 0.205)
-    ring(top, TAP, NSDM, 0.0, channel_top + 0.8, right_edge, row_p + top_y + 1.0)
-    box(top, NWELL, -1.0, channel_top + 0.8 - 0.41 - 0.6, right_edge + 1.0, row_p + top_y + 1.0 + 0.41 + 0.6)
-    square(top, VIA1, right_edge - 0.6, channel_top + 0.8 - 0.205, 0.15)
-    channel.connect("VDD", right_edge - 0.6, channel_top + 0.8 - 0.205)
+    right_edge = math.ceil(max(second_end, nmos_end) * 10) / 10 + 1.0
+    ring(top, TAP, PSDM, 0.0, nmos_bottom, right_edge, -0.8)
+    square(top, VIA1, right_edge - 0.6, -0.8 + 0.205, 0.15)
+    channel.connect("VSS", right_edge - 0.6, -0.8 + 0.205)
+    for x0, x1, y0, y1 in ((0.0, second_x - 1.5, channel_top + 0.8, first_top),
+                           (second_x, right_edge, second_top + 0.8, second_top_y)):
+        ring(top, TAP, NSDM, x0, y0, x1, y1)
+        box(top, NWELL, x0 - 1.0, y0 - 1.01, x1 + 1.0, y1 + 1.01)
+        square(top, VIA1, x1 - 0.6, y0 - 0.205, 0.15)
+        channel.connect("VDD", x1 - 0.6, y0 - 0.205)
+    for clash in clashes(channel.stubs):
+        raise SystemExit(clash)
     channel.draw()
-    # two vias of one net on a trunk must not merge
-    for index, (net, x, _, _) in enumerate(channel.stubs):
-        for other, other_x, _, _ in channel.stubs[index + 1:]:
-            if other == net and abs(other_x - x) < 0.5:
-                raise SystemExit(f"{net} vias at x = {x:.2f} and {other_x:.2f} merge")
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
 
+
+LOAD_X = 26.9
+MIRROR_X = 3.55
 
 if __name__ == "__main__":
     main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/mustra_comparator.gds")
