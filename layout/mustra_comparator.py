@@ -147,15 +147,15 @@ def main(path):
 
     # nmos below the channel, mirrored so the pins face it
     # loads and cross pair in one diffusion, symmetric about its middle, under the input pair;
-    # the second-stage mirrors in the loads' unit fingers
+    # the second-stage mirrors under their loads
     nmos_y = -2.5
     load = [("load", 0.75, 0.75, ["A", "VSS", "A", "VSS", "B", "VSS", "B"], ["B", "A", "A", "B", "B", "A"])]
     mirrors = [("mirror", 1.5, 0.75, ["SECOND", "VSS", "P", "VSS", "SECOND"], ["A", "B", "B", "A"]),
                ("inverter_1n", 0.42, 0.15, ["OUTB", "VSS"], ["SECOND"]),
                ("inverter_2n", 0.42, 0.15, ["VSS", "OUT"], ["OUTB"])]
-    # starts chosen so that no two stubs of different nets meet
-    _, load_height = row(top, channel, load, "n", LOAD_X, nmos_y, mirror=True)
-    nmos_end, mirror_height = row(top, channel, mirrors, "n", second_x + MIRROR_X, nmos_y, mirror=True)
+    # both starts were searched for in 0.05 um steps, so that no two stubs of different nets meet
+    _, load_height = row(top, channel, load, "n", 26.9, nmos_y, mirror=True)
+    nmos_end, mirror_height = row(top, channel, mirrors, "n", second_x + 3.55, nmos_y, mirror=True)
     nmos_bottom = nmos_y - max(load_height, mirror_height) - 1.7
 
     # wells and tap rings
@@ -176,9 +176,6 @@ def main(path):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
 
-
-LOAD_X = 26.9
-MIRROR_X = 3.55
 
 if __name__ == "__main__":
     main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/mustra_comparator.gds")
