@@ -1,4 +1,4 @@
-.subckt mustra_bias VDD VSS IREF VGN VCN VCP IBUF ICMP
+.subckt mustra_bias VDD VSS IREF VGN VCN VCP IBUF ICMP VON
 
 * reference diode
 * same 24 um2 unit as the core arrays
@@ -73,5 +73,31 @@ XIC12 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0
 XIC13 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 XIC14 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 XIC15 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+
+* fast switch on-level
+* one nfet v_gs below vcp, so it tracks the corner: near 0 V at ss, where the fast switch is
+* saturated already, and 0.23 V at tt and 0.54 V at ff, where a gate at 0 V would let the switch
+* enter triode near the top of the swing
+XVON VDD VCP VON VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; wide for a low output resistance
+* follower sink, 16 units
+XVS0 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS1 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS2 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS3 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS4 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS5 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS6 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS7 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS8 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS9 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS10 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS11 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS12 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS13 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS14 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+XVS15 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+* about 1.7 pF, so a falling fast gate lifts von by about 10 mV
+XCVON0 VON VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCVON1 VON VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .ends
