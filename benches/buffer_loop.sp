@@ -14,9 +14,9 @@ rstart vstart_source vstart 200
 cstart vstart 0 10p
 
 * switch gates, set by alter for each load
-vfcap fcap_source 0 dc {vdd}
+vfcap fcap_level 0 dc {vdd}
 rfcap fcap_source fcap_b 500
-vfdump fdump_source 0 dc 0
+vfdump fdump_level 0 dc 0
 rfdump fdump_source fdump_b 500
 vscap scap_source 0 dc 0
 rscap scap_source scap 500
@@ -24,6 +24,10 @@ vsdump sdump_source 0 dc {vdd}
 rsdump sdump_source sdump 500
 vrst rst_source 0 dc 0
 rrst rst_source rst 500
+
+* the fast gates are low at the bias's on-level, as the drive pulls them
+bfcap fcap_source 0 v=v(von)+v(fcap_level)*(1-v(von)/{vdd})
+bfdump fdump_source 0 v=v(von)+v(fdump_level)*(1-v(von)/{vdd})
 
 * cap held for the operating point only
 vcap cap_source 0 dc 0.35
@@ -34,7 +38,7 @@ lbreak dump fb 1G
 cbreak fb break_source 1
 vbreak break_source 0 dc 0 ac 1
 
-xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst mustra_core
 xbuffer vdd 0 cap dump fb ibuf fcap_b fdump_b mustra_buffer
 cibuf ibuf 0 20f

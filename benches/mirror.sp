@@ -20,8 +20,11 @@ RCAP cap_meter cap 1
 VMDUMP dump level 0
 
 * steering gates: fast to cap, slow to dump, reset off
-VFCAPB fcap_b_src 0 0
-VFDUMPB fdump_b_src 0 {vdd}
+* the fast gates are low at the bias's on-level, as the drive pulls them
+VFCAPB fcap_b_level 0 0
+VFDUMPB fdump_b_level 0 {vdd}
+BFCAPB fcap_b_src 0 v=v(von)+v(fcap_b_level)*(1-v(von)/{vdd})
+BFDUMPB fdump_b_src 0 v=v(von)+v(fdump_b_level)*(1-v(von)/{vdd})
 VSCAP scap_src 0 0
 VSDUMP sdump_src 0 {vdd}
 VRST rst_src 0 pulse(0 {vdd} 1n 100p 100p 20n 40n)
@@ -41,7 +44,7 @@ RTRIM1 trim_low trim1 500
 RTRIM0 trim_low trim0 500
 
 * bias and core
-XBIAS vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
+XBIAS vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 XCORE vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 
 * amplifier tail diodes as seen by ibuf and icmp

@@ -54,7 +54,7 @@ iinput 0 inp pwl(0 0
 + {ramp_4-edge/2} 0 {ramp_4+edge/2} {cload*rise_4} {top_4-edge/2} {cload*rise_4} {top_4+edge/2} {-cload*fall_4}
 + {low_4-edge/2} {-cload*fall_4} {low_4+edge/2} {cload*return_slope} {back_4-edge/2} {cload*return_slope} {back_4+edge/2} 0)
 
-xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcomparator vdd 0 inp vstart comp icmp mustra_comparator
 
 * loads: logic input and route, buffer bias diode, bias routes

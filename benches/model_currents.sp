@@ -18,13 +18,17 @@ vmcap level cap 0
 vmdump level dump 0
 
 * steering gates: fast to cap, slow to dump, reset switch open
-vfcap fcap_source 0 0
-vfdump fdump_source 0 {vdd}
+vfcap fcap_level 0 0
+vfdump fdump_level 0 {vdd}
 vscap scap_source 0 0
 vsdump sdump_source 0 {vdd}
 vrst rst_source 0 0
 rfcap fcap_source fcap_b 500
 rfdump fdump_source fdump_b 500
+
+* the fast gates are low at the bias's on-level, as the drive pulls them
+bfcap fcap_source 0 v=v(von)+v(fcap_level)*(1-v(von)/{vdd})
+bfdump fdump_source 0 v=v(von)+v(fdump_level)*(1-v(von)/{vdd})
 rscap scap_source scap 500
 rsdump sdump_source sdump 500
 rrst rst_source rst 500
@@ -38,7 +42,7 @@ rtrim2 trim_low trim2 500
 rtrim1 trim_low trim1 500
 rtrim0 trim_low trim0 500
 
-xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 
 * amplifier bias loads, as the buffer and comparator mirrors present them

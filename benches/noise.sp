@@ -21,8 +21,8 @@ vmdump level dump 0
 
 * steering gates, charge state first: fast to cap, slow to dump, reset off
 .param discharge=0
-vfcapb fcap_b_src 0 {vdd*discharge}
-vfdumpb fdump_b_src 0 {vdd*(1-discharge)}
+vfcapb fcap_b_level 0 {vdd*discharge}
+vfdumpb fdump_b_level 0 {vdd*(1-discharge)}
 vscap scap_src 0 {vdd*discharge}
 vsdump sdump_src 0 {vdd*(1-discharge)}
 vrst rst_src 0 0
@@ -31,6 +31,10 @@ rfdumpb fdump_b_src fdump_b 500
 rscap scap_src scap 500
 rsdump sdump_src sdump 500
 rrst rst_src rst 500
+
+* the fast gates are low at the bias's on-level, as the drive pulls them
+bfcapb fcap_b_src 0 v=v(von)+v(fcap_b_level)*(1-v(von)/{vdd})
+bfdumpb fdump_b_src 0 v=v(von)+v(fdump_b_level)*(1-v(von)/{vdd})
 
 * ratio trim at its nominal code 16
 vtrim_high trim_high 0 {vdd}
@@ -42,7 +46,7 @@ rtrim1 trim_low trim1 500
 rtrim0 trim_low trim0 500
 
 * bias and core
-xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 
 * buffer on its own input, so that ibuf sees its real load

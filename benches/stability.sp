@@ -27,12 +27,15 @@ cstart vstart 0 10p
 
 * switch gates
 * idle with the reset switch closed until start, one 8 ns charge, then the discharge
-vfcap fcap_source 0 dc {vdd} pwl(0 {vdd} {start-edge/2} {vdd} {start+edge/2} 0
+vfcap fcap_level 0 dc {vdd} pwl(0 {vdd} {start-edge/2} {vdd} {start+edge/2} 0
 + {charge_end+overlap-edge/2} 0 {charge_end+overlap+edge/2} {vdd})
 rfcap fcap_source fcap_b 500
-vfdump fdump_source 0 dc 0 pwl(0 0 {start+overlap-edge/2} 0 {start+overlap+edge/2} {vdd}
+vfdump fdump_level 0 dc 0 pwl(0 0 {start+overlap-edge/2} 0 {start+overlap+edge/2} {vdd}
 + {charge_end-edge/2} {vdd} {charge_end+edge/2} 0)
 rfdump fdump_source fdump_b 500
+* the fast gates are low at the bias's on-level, as the drive pulls them
+bfcap fcap_source 0 v=v(von)+v(fcap_level)*(1-v(von)/{vdd})
+bfdump fdump_source 0 v=v(von)+v(fdump_level)*(1-v(von)/{vdd})
 vscap scap_source 0 dc 0 pwl(0 0 {charge_end-edge/2} 0 {charge_end+edge/2} {vdd})
 rscap scap_source scap 500
 vsdump sdump_source 0 dc {vdd} pwl(0 {vdd} {charge_end+overlap-edge/2} {vdd} {charge_end+overlap+edge/2} 0)
@@ -64,7 +67,7 @@ rtrim1 trim_low trim1 500
 rtrim0 trim_low trim0 500
 
 * core with its bias and the buffer
-xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd_buf 0 cap dump fb ibuf fcap_b fdump_b mustra_buffer
 cibuf ibuf 0 20f
