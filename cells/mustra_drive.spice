@@ -29,13 +29,14 @@ XN17 FDUMP_LATE FDUMP_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 * fast gate outputs
 * the latch and its delays swing rail to rail, so the overlap does not move. Only the last
 * inverter pulls down to von, which holds the on switch in saturation over the whole swing.
+* A pull-up twice as strong as the nor's doubled the bow at ss_lowcap.
 XP40 FCAP_P FCAP_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XN40 FCAP_P FCAP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XP41 FCAP_B FCAP_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 ; the fast switch gate is about 20 fF
-XN41 FCAP_B FCAP_P VON VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XP41 FCAP_B FCAP_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; as strong as the nor's series pull-up, so the edges keep their rate
+XN41 FCAP_B FCAP_P VON VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; 3x minimum, the fast switch gate is about 20 fF
 XP42 FDUMP_P FDUMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XN42 FDUMP_P FDUMP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XP43 FDUMP_B FDUMP_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XP43 FDUMP_B FDUMP_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XN43 FDUMP_B FDUMP_P VON VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * slow pair: cross-coupled nand, gates never low together, so one nfet switch is always on
