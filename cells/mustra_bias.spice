@@ -79,14 +79,16 @@ XIC15 ICMP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0
 * switch is saturated already, and 0.23 V at tt and 0.54 V at ff, where a gate at 0 V would let
 * the switch enter triode near the top of the swing
 XVON VDD VCPR VON VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; wide for a low output resistance
-* the follower's gate has its own vcp diode. On vcp itself, each fast gate edge on von kicked
-* the cascodes, whose source nets then took charge from the fast current during the charge.
+
+* follower gate from its own vcp diode
+* on vcp itself, the follower's gate capacitance carried each step on von to the cascode gates
 XVR0 VCPR VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 XVR1 VCPR VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 XVR2 VCPR VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 XVR3 VCPR VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 XVCPR VCPR VCPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6 nf=1
 XCVCPR VCPR VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * follower sink, 16 units
 XVS0 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 XVS1 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
@@ -104,6 +106,8 @@ XVS12 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 
 XVS13 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 XVS14 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
 XVS15 VON VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=3.0 ps=3.0 nf=1
+
+* von decoupling
 * about 1.7 pF, so a falling fast gate lifts von by about 10 mV
 XCVON0 VON VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCVON1 VON VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
