@@ -17,6 +17,7 @@ Mustra core stretch, charge time over discharge time
 .param stop_time=1448n
 .csparam vth={vdd/2} period_value={period} stop_time={stop_time}
 .csparam start_1={start_1} start_2={start_2} start_3={start_3} start_4={start_4} start_5={start_5} start_6={start_6}
+.csparam charge_1={charge_1} charge_2={charge_2} charge_3={charge_3} charge_4={charge_4} charge_5={charge_5} charge_6={charge_6}
 
 * supply and references
 vsupply vdd_source 0 {vdd}
@@ -79,7 +80,11 @@ save v(cap) v(fcap_b) v(scap)
 tran 100p $&stop_time 0 100p
 rusage time > stretch_cpu.txt
 
+* the fit takes each charge window as programmed, because the drive delays every window alike;
+* the steered windows must match them within 30 ps
 let failures = 0
+let window_low = 1
+let window_high = -1
 let sum_c = 0
 let sum_d = 0
 let sum_cc = 0
@@ -98,7 +103,15 @@ foreach k 1 2 3 4 5 6
   if steer_on lt 0 or steer_off lt steer_on or slow_on lt 0 or crossing lt slow_on
     let failures = failures + 1
   end
-  let charge_time = steer_off - steer_on
+  let window_error = steer_off - steer_on - charge_$k
+  if window_error lt window_low
+    let window_low = window_error
+  end
+  if window_error gt window_high
+    let window_high = window_error
+  end
+  let steered_$k = steer_off - steer_on
+  let charge_time = charge_$k
   let discharge_time = crossing - slow_on
   let charge_time_$k = charge_time
   let discharge_time_$k = discharge_time
@@ -108,10 +121,14 @@ foreach k 1 2 3 4 5 6
   let sum_cd = sum_cd + charge_time*discharge_time
 end
 
+if window_high - window_low gt 30p
+  let failures = failures + 1
+end
 echo "measure_failures = $&failures"
 if failures = 0
-  let stretch_4ns = discharge_time_1/charge_time_1
-  let stretch_8ns = discharge_time_6/charge_time_6
+  let stretch_4ns = discharge_time_1/steered_1
+  let stretch_8ns = discharge_time_6/steered_6
+  let window_spread = (window_high - window_low)*1e12
   let stretch = (discharge_time_6-discharge_time_1)/(charge_time_6-charge_time_1)
   let bin = period_value/stretch*1e12
 
@@ -135,6 +152,7 @@ if failures = 0
   echo "stretch_4ns = $&stretch_4ns"
   echo "stretch_8ns = $&stretch_8ns"
   echo "stretch = $&stretch"
+  echo "steer_window_spread_ps = $&window_spread"
   echo "bin_ps = $&bin"
   echo "line_above_lsb = $&above"
   echo "line_below_lsb = $&below"

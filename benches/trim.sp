@@ -2,13 +2,15 @@ Mustra ratio trim search: I_F over the codes, and the stretch between a 4 ns and
 
 * the bench includes the models and the cells of its corner after the title
 
-* two charges; the stretch is the slope between them, so that the switch offsets cancel
+* two charges; the stretch is the slope between them, so that the switch offsets cancel. Each
+* window is taken as programmed, because the drive delays both alike, and the steered windows
+* must match them within 30 ps.
 .param period=4n edge=50p
 .param start_1=20n charge_1=4n hold_1=153n
 .param start_2=192n charge_2=8n hold_2=281n
 .param stop_time=488n
 .csparam vth={vdd/2} vdd_value={vdd} period_value={period} stop_time={stop_time}
-.csparam start_1={start_1} start_2={start_2}
+.csparam start_1={start_1} start_2={start_2} charge_1={charge_1} charge_2={charge_2}
 
 * supply and references
 vsupply vdd_source 0 {vdd}
@@ -128,8 +130,13 @@ foreach pass 1 2
       if steer_on lt 0 or steer_off lt steer_on or slow_on lt 0 or crossing lt slow_on
         let failures = failures + 1
       end
-      let charge_$k = steer_off - steer_on
+      let steered_$k = steer_off - steer_on
       let discharge_$k = crossing - slow_on
+    end
+    if failures eq 0
+      if abs(steered_2 - steered_1 - charge_2 + charge_1) gt 30p
+        let failures = failures + 1
+      end
     end
     if failures eq 0
       let stretch = (discharge_2 - discharge_1)/(charge_2 - charge_1)
