@@ -29,9 +29,10 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
 
-# the committed plot of the drawn core
+# the committed plots of the drawn blocks
 layout-png: $(GDS)
-	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/mustra_core.gds doc/mustra_core_layout.png
+	for gds in $(GDS); do name=$$(basename $$gds .gds); \
+	  $(KLAYOUT_PYTHON) layout/plot_layout.py $$gds doc/$${name}_layout.png || exit 1; done
 
 test: setup rtl gds test-python test-rtl signoff
 

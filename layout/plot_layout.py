@@ -1,4 +1,4 @@
-# generates doc/mustra_core_layout.png from build/gds/mustra_core.gds
+# plot of a drawn block for doc/, from its GDS in build/gds
 import os
 import sys
 
@@ -23,4 +23,9 @@ for layer in view.each_layer():
         layer.visible = False
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 1140)
+
+# the image takes the block's own aspect, with a margin
+box = view.cellview(0).layout().top_cell().dbbox()
+width = 1200
+height = max(200, min(1200, int(width * box.height() / box.width() * 1.05)))
+view.save_image(png, width, height)
