@@ -78,7 +78,7 @@ signoff: setup rtl gds
 	  [ "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed" >&2; status=1; }; \
 	done; exit $$status
 
-convert: setup rtl
+convert: setup rtl gds
 	signoff sim signoff/mustra.toml conv --corner tt --samples 0
 
 clean:
