@@ -173,11 +173,11 @@ def run(arguments):
 
 
 def read_figures(folder, bench, corner):
-    """Every 'name = number' line of the deck's log and of its post-processing, the
-    post-processing last, so that its figures win."""
+    """Every 'name = number' line of the deck's log, or of a command bench's, and of its
+    post-processing, the post-processing last, so that its figures win."""
     figures = {}
     run = os.path.join(ROOT, folder, "spec", bench, corner)
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "command.log", "post.log"):
         path = os.path.join(run, log)
         if not os.path.exists(path):
             continue

@@ -6,7 +6,10 @@ The locked corners pair slow devices with cold, low supply and high passives, an
 
 `make crossed` writes a scratch configuration, build/crossed/crossed.toml, that includes signoff/mustra.toml and adds the corners other than ss_lowcap, because `--at` moves only the supply, the temperature and parameters, and res and cap are corner keys. It then runs every corner and bench three at a time and writes this record from the run folders.
 
-Design state of these runs: commit 235a4c0 with uncommitted changes (Makefile, scripts/crossed.py, scripts/mismatch.py).
+The design changed while these runs were made, so their design states differ:
+
+- commit 548127b: ss_lowcap conv, ff_hot_1v62 conv, ss_hot_1v62 conv
+- commit 4683b41: ss_lowcap trim, ss_lowcap stability, ss_lowcap stretch, ss_lowcap mirror, ss_lowcap noise, ff_hot_1v62 trim, ff_hot_1v62 stability, ff_hot_1v62 stretch, ff_hot_1v62 mirror, ff_hot_1v62 noise, ss_hot_1v62 trim, ss_hot_1v62 stability, ss_hot_1v62 stretch, ss_hot_1v62 mirror, ss_hot_1v62 noise, ff_cold_1v98 conv, ff_cold_1v98 trim, ff_cold_1v98 stability, ff_cold_1v98 stretch, ff_cold_1v98 mirror, ff_cold_1v98 noise, ss_lowrc conv, ss_lowrc trim, ss_lowrc stability, ss_lowrc stretch, ss_lowrc mirror, ss_lowrc noise, ff_highrc conv, ff_highrc trim, ff_highrc stability, ff_highrc stretch, ff_highrc mirror, ff_highrc noise
 
 ## Corners
 
@@ -23,55 +26,72 @@ Design state of these runs: commit 235a4c0 with uncommitted changes (Makefile, s
 
 | case | good | cal. error (LSB) | bin (ps) | dead time (ns) | codes 1 to 6 | stretch slope | CAP peak (V) | rows |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold, low MIM (ss_lowcap) | 6 | 0.6 | 125 | 304.0 | 37 69 43 50 56 62 | 31.8 | 0.704 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
-| fast and hot at 1.62 V (ff_hot_1v62) | 6 | 0.8 | 125 | 300.0 | 36 68 43 49 56 62 | 31.4 | 0.696 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
-| slow and hot at 1.62 V (ss_hot_1v62) | 6 | 0.8 | 121.2 | 308.0 | 37 70 44 51 57 64 | 33.1 | 0.626 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
-| fast and cold at 1.98 V (ff_cold_1v98) | 6 | 0.8 | 125 | 300.0 | 36 68 43 49 56 62 | 32 | 0.708 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
-| slow devices, low passives (ss_lowrc) | 6 | 0.6 | 125 | 304.0 | 37 69 43 50 56 62 | 31.9 | 0.704 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
-| fast devices, high passives (ff_highrc) | 6 | 0.8 | 121.2 | 308.0 | 37 70 44 51 57 63 | 32.5 | 0.627 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
+| slow and cold, low MIM (ss_lowcap) | 6 | 0.4 | 129.0 | 300.0 | 37 68 43 49 56 62 | 31.9 | 0.689 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
+| fast and hot at 1.62 V (ff_hot_1v62) | 6 | 0.6 | 125 | 304.0 | 37 69 43 50 56 62 | 31.7 | 0.688 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
+| slow and hot at 1.62 V (ss_hot_1v62) | 6 | 0.8 | 121.2 | 308.0 | 37 70 44 51 57 64 | 32.6 | 0.617 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
+| fast and cold at 1.98 V (ff_cold_1v98) | 6 | 0.4 | 125 | 304.0 | 37 69 43 50 56 63 | 32.6 | 0.697 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
+| slow devices, low passives (ss_lowrc) | 6 | 0.4 | 129.0 | 300.0 | 37 68 43 49 56 62 | 31.9 | 0.689 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
+| fast devices, high passives (ff_highrc) | 6 | 0.4 | 121.2 | 312.0 | 38 71 45 51 58 64 | 32.9 | 0.622 | function_tt met; function met; cal_error met; bin_width met; dead_time met |
 
-Blocks simulated as schematics, as signoff reports them: mustra_bias, mustra_buffer, mustra_comparator, mustra_drive. Any other block of the bench was simulated from its layout's extraction.
+Blocks simulated as schematics, as signoff reports them: mustra_bias, mustra_drive. Any other block of the bench was simulated from its layout's extraction.
 
 Codes 1 to 6 are the conversions at 4.005, 7.995, 4.8, 5.6, 6.4 and 7.2 ns, so MIN and MAX come first. The stretch slope is the change of the discharge time to the comparator's trip over the change of the charge window between the two end conversions.
+
+## trim
+
+| case | stretch at 16 | code | trimmed stretch | residual (%) | stretch at 0 | stretch at 31 | monotonic faults | rows |
+|---|---|---|---|---|---|---|---|---|
+| slow and cold, low MIM (ss_lowcap) | 32 | 16 | 32 | -0.0116 | 30 | 33.9 | 0 | trim_residual met; trim_code met; trim_monotonic met |
+| fast and hot at 1.62 V (ff_hot_1v62) | 31.7 | 18 | 32 | -0.11 | 29.8 | 33.6 | 0 | trim_residual met; trim_code met; trim_monotonic met |
+| slow and hot at 1.62 V (ss_hot_1v62) | 32.6 | 11 | 32 | -0.0447 | 30.6 | 34.5 | 0 | trim_residual met; trim_code met; trim_monotonic met |
+| fast and cold at 1.98 V (ff_cold_1v98) | 32.6 | 11 | 32 | -0.0219 | 30.6 | 34.5 | 0 | trim_residual met; trim_code met; trim_monotonic met |
+| slow devices, low passives (ss_lowrc) | 32 | 16 | 32 | 0.0216 | 30 | 33.9 | 0 | trim_residual met; trim_code met; trim_monotonic met |
+| fast devices, high passives (ff_highrc) | 32.9 | 9 | 32 | 0.0891 | 30.9 | 34.8 | 0 | trim_residual met; trim_code met; trim_monotonic met |
+
+Blocks simulated as schematics, as signoff reports them: mustra_bias, mustra_drive. Any other block of the bench was simulated from its layout's extraction.
+
+The stretch is the slope of the discharge time against the charge window between a 4 ns and an 8 ns charge. The stretch at 16 and the trimmed stretch are simulated; the stretches at codes 0 and 31 are the one at 16 scaled by the fast current of each code from the operating-point table. The residual is the trimmed stretch's distance from 32.
 
 ## stability
 
 | case | PM idle (deg) | PM charge (deg) | PM discharge (deg) | tracking (mV) | DUMP dip (mV) | DUMP lag at end (mV) | DUMP peak after (mV) | rows |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold, low MIM (ss_lowcap) | 93.5 | 82.3 | 92.3 | 2.35 | -87.6 | -9.34 | 124.2 | stability met |
-| fast and hot at 1.62 V (ff_hot_1v62) | 78.8 | 70.6 | 77.9 | 4.91 | -100.9 | 7.95 | 120.7 | stability met |
-| slow and hot at 1.62 V (ss_hot_1v62) | 89.8 | 81 | 90 | 2.82 | -95.4 | 0.0611 | 140.5 | stability met |
-| fast and cold at 1.98 V (ff_cold_1v98) | 89.9 | 79.5 | 88.9 | 1.69 | -79.6 | -13 | 96.2 | stability met |
-| slow devices, low passives (ss_lowrc) | 85.1 | 74.2 | 84 | 2.35 | -83.6 | -8.42 | 115.3 | stability met |
-| fast devices, high passives (ff_highrc) | 92.5 | 85.5 | 92.5 | 2.86 | -96.5 | -12.4 | 119.6 | stability met |
+| slow and cold, low MIM (ss_lowcap) | 81.3 | 86.8 | 83.1 | 1.49 | -34.8 | -5.79 | 30.1 | stability met |
+| fast and hot at 1.62 V (ff_hot_1v62) | 67.6 | 73.5 | 67.3 | 1.66 | -22.2 | -12 | 36.8 | stability met |
+| slow and hot at 1.62 V (ss_hot_1v62) | 77.6 | 86.1 | 81.2 | 1.71 | -28 | -7.87 | 36.3 | stability met |
+| fast and cold at 1.98 V (ff_cold_1v98) | 79.2 | 85.3 | 79.4 | 1.42 | -22.9 | -10.5 | 13.5 | stability met |
+| slow devices, low passives (ss_lowrc) | 75.3 | 79.4 | 76 | 1.49 | -32.7 | -5.83 | 33.3 | stability met |
+| fast devices, high passives (ff_highrc) | 81.9 | 90.3 | 84.1 | 1.79 | -19.5 | -12.7 | 9.01 | stability met |
 
-Blocks simulated as schematics, as signoff reports them: mustra_bias, mustra_buffer, mustra_comparator. Any other block of the bench was simulated from its layout's extraction.
+Blocks simulated as schematics, as signoff reports them: mustra_bias. Any other block of the bench was simulated from its layout's extraction.
 
 The phase margin is given for each load of the buffer (idle, charge and discharge). Tracking is the largest difference between DUMP and CAP over 0.30 to 0.85 V. The DUMP figures are DUMP less CAP during an 8 ns charge (its lowest value and its value at the end) and its highest value after the charge.
 
-## comparator
+## stretch
 
-| case | delay (ns) | hysteresis (mV) | threshold (mV) | rows |
-|---|---|---|---|---|
-| slow and cold, low MIM (ss_lowcap) | 7.89 | 3.49 | 1.33 | feeds no row |
-| fast and hot at 1.62 V (ff_hot_1v62) | 9.91 | 5.42 | 0.857 | feeds no row |
-| slow and hot at 1.62 V (ss_hot_1v62) | 8.9 | 3.93 | 0.876 | feeds no row |
-| fast and cold at 1.98 V (ff_cold_1v98) | 7.95 | 3.61 | 0.0907 | feeds no row |
-| slow devices, low passives (ss_lowrc) | 7.89 | 3.49 | 1.33 | feeds no row |
-| fast devices, high passives (ff_highrc) | 10.3 | 4.93 | -0.478 | feeds no row |
+| case | stretch | bin (ps) | above line (LSB) | below line (LSB) | rows |
+|---|---|---|---|---|---|
+| slow and cold, low MIM (ss_lowcap) | 32.1 | 124.6 | 0.0391 | -0.0529 | line_above met (stretch); line_below met (stretch) |
+| fast and hot at 1.62 V (ff_hot_1v62) | 31.8 | 125.7 | 0.116 | -0.146 | line_above missed on the schematic (stretch): 0.115612 LSB (at most 0.1) at ff_hot_1v62; line_below missed on the schematic (stretch): -0.146024 LSB (at least -0.1) at ff_hot_1v62 |
+| slow and hot at 1.62 V (ss_hot_1v62) | 32.7 | 122.4 | 0.0577 | -0.0714 | line_above met (stretch); line_below met (stretch) |
+| fast and cold at 1.98 V (ff_cold_1v98) | 32.6 | 122.5 | 0.01 | -0.0124 | line_above met (stretch); line_below met (stretch) |
+| slow devices, low passives (ss_lowrc) | 32.1 | 124.6 | 0.0419 | -0.0541 | line_above met (stretch); line_below met (stretch) |
+| fast devices, high passives (ff_highrc) | 33 | 121.4 | 0.0476 | -0.0601 | line_above met (stretch); line_below met (stretch) |
 
-Blocks simulated as schematics, as signoff reports them: mustra_comparator. Any other block of the bench was simulated from its layout's extraction.
+Blocks simulated as schematics, as signoff reports them: mustra_bias, mustra_drive. Any other block of the bench was simulated from its layout's extraction.
+
+The core's stretch bench with its six charges from 4 to 8 ns: the slope between the end charges, the bin that it gives, and each discharge time's distance from a straight line through all six, in bins of the input.
 
 ## mirror
 
 | case | ratio | I_F change (%) | I_S change (%) | rows |
 |---|---|---|---|---|
-| slow and cold, low MIM (ss_lowcap) | 31.8 | 0.0225 | 0.478 | its rows need samples: ratio_sigma |
-| fast and hot at 1.62 V (ff_hot_1v62) | 32.1 | 0.0516 | 1.58 | its rows need samples: ratio_sigma |
-| slow and hot at 1.62 V (ss_hot_1v62) | 31.9 | 0.0572 | 2.01 | its rows need samples: ratio_sigma |
-| fast and cold at 1.98 V (ff_cold_1v98) | 32.5 | 0.0119 | 0.264 | its rows need samples: ratio_sigma |
-| slow devices, low passives (ss_lowrc) | 31.8 | 0.0225 | 0.478 | its rows need samples: ratio_sigma |
-| fast devices, high passives (ff_highrc) | 32.4 | 0.0144 | 1.57 | its rows need samples: ratio_sigma |
+| slow and cold, low MIM (ss_lowcap) | 31.8 | 0.0226 | 0.478 | its rows need samples: ratio_sigma |
+| fast and hot at 1.62 V (ff_hot_1v62) | 32.1 | 0.0649 | 1.58 | its rows need samples: ratio_sigma |
+| slow and hot at 1.62 V (ss_hot_1v62) | 31.9 | 0.0644 | 2.01 | its rows need samples: ratio_sigma |
+| fast and cold at 1.98 V (ff_cold_1v98) | 32.4 | 0.00519 | 0.264 | its rows need samples: ratio_sigma |
+| slow devices, low passives (ss_lowrc) | 31.8 | 0.0226 | 0.478 | its rows need samples: ratio_sigma |
+| fast devices, high passives (ff_highrc) | 32.3 | 0.00791 | 1.57 | its rows need samples: ratio_sigma |
 
 Blocks simulated as schematics, as signoff reports them: mustra_bias. Any other block of the bench was simulated from its layout's extraction.
 
@@ -81,20 +101,20 @@ Each change is the full spread of a current while CAP and DUMP move together ove
 
 | case | jitter (ps) | comparator part (ps) | rows |
 |---|---|---|---|
-| slow and cold, low MIM (ss_lowcap) | 8.88 | 4.27 | noise met (stretch) |
-| fast and hot at 1.62 V (ff_hot_1v62) | 10.4 | 5.99 | noise met (stretch) |
-| slow and hot at 1.62 V (ss_hot_1v62) | 9.78 | 5.5 | noise met (stretch) |
-| fast and cold at 1.98 V (ff_cold_1v98) | 8.92 | 4.07 | noise met (stretch) |
-| slow devices, low passives (ss_lowrc) | 8.88 | 4.27 | noise met (stretch) |
-| fast devices, high passives (ff_highrc) | 10.2 | 5.53 | noise met (stretch) |
+| slow and cold, low MIM (ss_lowcap) | 8.76 | 3.76 | noise met (stretch) |
+| fast and hot at 1.62 V (ff_hot_1v62) | 9.97 | 5.69 | noise met (stretch) |
+| slow and hot at 1.62 V (ss_hot_1v62) | 9.35 | 4.83 | noise met (stretch) |
+| fast and cold at 1.98 V (ff_cold_1v98) | 8.87 | 3.61 | noise met (stretch) |
+| slow devices, low passives (ss_lowrc) | 8.76 | 3.76 | noise met (stretch) |
+| fast devices, high passives (ff_highrc) | 9.92 | 5.05 | noise met (stretch) |
 
-Blocks simulated as schematics, as signoff reports them: mustra_bias, mustra_buffer, mustra_comparator. Any other block of the bench was simulated from its layout's extraction.
+Blocks simulated as schematics, as signoff reports them: mustra_bias. Any other block of the bench was simulated from its layout's extraction.
 
 Input-referred rms time noise, an estimate from .noise, and the comparator's part of it.
 
 ## Runs
 
-Each run was started from the project's root as follows, with BENCH one of conv, stability, comparator, mirror, noise and CORNER one of the corners above.
+Each run was started from the project's root as follows, with BENCH one of conv, trim, stability, stretch, mirror, noise and CORNER one of the corners above.
 
 ```
 signoff sim build/crossed/crossed.toml BENCH --corner CORNER --samples 0 --out build/signoff/crossed_CORNER_BENCH
@@ -102,10 +122,11 @@ signoff sim build/crossed/crossed.toml BENCH --corner CORNER --samples 0 --out b
 
 | bench | CPU time of one run (s) |
 |---|---|
-| conv | 326 to 412 |
-| stability | 100 to 214 |
-| comparator | 17 to 18 |
-| mirror | 11 to 12 |
-| noise | 8 to 13 |
+| conv | 220 to 278 |
+| trim | 66 to 102 |
+| stability | 76 to 147 |
+| stretch | 89 to 115 |
+| mirror | 8 to 8 |
+| noise | 9 to 10 |
 
 Every run finished and met every row that its bench feeds at its corner.
