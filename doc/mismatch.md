@@ -6,27 +6,27 @@ The whole circuit was converted at tt (1.8 V, 27 C) in 30 samples of the kit's d
 
 The calibrated error must stay within 1 LSB at tt (the specification's row for the typical corner, which sign-off holds over 5 samples). A sample fails when fewer than six conversions are good or its calibrated error exceeds that limit, and a failed sample stays in the table.
 
-Blocks simulated as schematics, as signoff reports them: mustra_bias, mustra_buffer, mustra_comparator, mustra_drive. Any other block was simulated from its layout's extraction.
+Blocks simulated as schematics, as signoff reports them: mustra_bias, mustra_drive. Any other block was simulated from its layout's extraction.
 
-Design state: commit 235a4c0 with uncommitted changes (Makefile, scripts/crossed.py, scripts/mismatch.py). The run was made by this command, which `make mismatch` runs:
+Design state: commit 548127b. The run was made by this command, which `make mismatch` runs:
 
 ```
-signoff sim signoff/mustra.toml conv --corner tt --samples 30 -j 5 --out build/signoff/mismatch_final
+signoff sim signoff/mustra.toml conv --corner tt --samples 30 -j 5 --out build/signoff/mismatch_conv
 ```
 
 ## Results
 
-29 of 30 samples meet the limit, and the worst calibrated error is 1.2 LSB.
-Sign-off judged the row cal_error_tt missed on the schematic: 1.2 LSB (at most 1) at tt sample 19; 30 values from 0.4 to 1.2, 1 outside.
+30 of 30 samples meet the limit, and the worst calibrated error is 0.8 LSB.
+Sign-off judged the row cal_error_tt met on the schematic: 0.8 LSB (at most 1) at tt sample 17; 30 values from 0.4 to 0.8.
 
 | figure | samples | min | max | mean | sigma |
 |---|---|---|---|---|---|
-| MIN, code at 4.005 ns | 30 | 34 | 40 | 36.8 | 1.45 |
-| MAX, code at 7.995 ns | 30 | 66 | 72 | 69.2 | 1.47 |
-| comparator trip, CAP - VSTART (mV) | 30 | -23.1 | 5.61 | -10.3 | 6.45 |
-| calibrated error (LSB) | 30 | 0.4 | 1.2 | 0.68 | 0.207 |
-| bin width (ps) | 30 | 121.2 | 129.0 | 123.5 | 2.15 |
-| stretch slope | 30 | 31.9 | 32.9 | 32.4 | 0.208 |
+| MIN, code at 4.005 ns | 30 | 33 | 39 | 37.1 | 1.49 |
+| MAX, code at 7.995 ns | 30 | 65 | 72 | 69.5 | 1.63 |
+| comparator trip, CAP - VSTART (mV) | 30 | -18.8 | 5.86 | -10 | 6.38 |
+| calibrated error (LSB) | 30 | 0.4 | 0.8 | 0.487 | 0.155 |
+| bin width (ps) | 30 | 121.2 | 125 | 123.6 | 1.86 |
+| stretch slope | 30 | 32 | 32.7 | 32.4 | 0.189 |
 
 The trip point is CAP less VSTART when the comparator's output falls through half the supply, taken as the mean over a sample's six conversions. It includes the comparator's delay on the slow ramp as well as its offset.
 
@@ -34,33 +34,33 @@ The trip point is CAP less VSTART when the comparator's output falls through hal
 
 | sample | good | cal. error (LSB) | MIN | MAX | bin (ps) | trip (mV) | stretch slope | dead time (ns) | CPU (s) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 6 | 0.6 | 37 | 68 | 129.0 | -8.86 | 32 | 300.0 | 394.4 | meets |
-| 2 | 6 | 0.8 | 36 | 69 | 121.2 | -8.52 | 32.3 | 304.0 | 392.8 | meets |
-| 3 | 6 | 0.8 | 38 | 70 | 125 | -16 | 32.4 | 308.0 | 388.1 | meets |
-| 4 | 6 | 0.8 | 37 | 70 | 121.2 | -12.4 | 32.7 | 308.0 | 404.7 | meets |
-| 5 | 6 | 0.4 | 37 | 70 | 121.2 | -10.2 | 32.5 | 308.0 | 390 | meets |
-| 6 | 6 | 0.8 | 39 | 72 | 121.2 | -21.5 | 32.4 | 316.0 | 413.6 | meets |
-| 7 | 6 | 0.8 | 38 | 70 | 125 | -15.5 | 32.5 | 308.0 | 388.4 | meets |
-| 8 | 6 | 0.6 | 37 | 69 | 125 | -12.3 | 31.9 | 304.0 | 419.7 | meets |
-| 9 | 6 | 0.4 | 37 | 70 | 121.2 | -11.9 | 32.5 | 308.0 | 391 | meets |
-| 10 | 6 | 0.8 | 36 | 69 | 121.2 | -8.66 | 32.3 | 304.0 | 401.2 | meets |
-| 11 | 6 | 0.4 | 37 | 70 | 121.2 | -10.7 | 32.5 | 308.0 | 422.6 | meets |
-| 12 | 6 | 0.8 | 35 | 67 | 125 | -5.26 | 32.1 | 296.0 | 403.2 | meets |
-| 13 | 6 | 0.8 | 35 | 68 | 121.2 | -4.83 | 32.3 | 300.0 | 398.7 | meets |
-| 14 | 6 | 0.4 | 38 | 71 | 121.2 | -14.9 | 32.6 | 312.0 | 394.6 | meets |
-| 15 | 6 | 0.8 | 40 | 72 | 125 | -23.1 | 32.4 | 316.0 | 430 | meets |
-| 16 | 6 | 0.4 | 36 | 69 | 121.2 | -5.27 | 32.6 | 304.0 | 435.4 | meets |
-| 17 | 6 | 0.4 | 37 | 69 | 125 | -9.23 | 32.3 | 304.0 | 434.2 | meets |
-| 18 | 6 | 0.4 | 37 | 69 | 125 | -9.64 | 32.3 | 304.0 | 438.3 | meets |
-| 19 | 6 | 1.2 | 39 | 71 | 125 | -21.3 | 32.2 | 312.0 | 433.1 | fails |
-| 20 | 6 | 0.8 | 37 | 69 | 125 | -12 | 32.3 | 304.0 | 513.8 | meets |
-| 21 | 6 | 0.8 | 38 | 70 | 125 | -13.7 | 32.5 | 308.0 | 517.9 | meets |
-| 22 | 6 | 0.4 | 39 | 71 | 125 | -18.4 | 32.5 | 312.0 | 526.9 | meets |
-| 23 | 6 | 0.8 | 36 | 69 | 121.2 | -8.51 | 32.5 | 304.0 | 533.2 | meets |
-| 24 | 6 | 0.8 | 36 | 68 | 125 | -7.87 | 32.1 | 300.0 | 506.8 | meets |
-| 25 | 6 | 0.8 | 34 | 66 | 125 | 4.45 | 32.4 | 292.0 | 563 | meets |
-| 26 | 6 | 0.8 | 36 | 69 | 121.2 | -7.76 | 32.6 | 304.0 | 553.9 | meets |
-| 27 | 6 | 0.4 | 37 | 69 | 125 | -9.37 | 32.6 | 304.0 | 553.1 | meets |
-| 28 | 6 | 0.8 | 36 | 68 | 125 | -7.76 | 32.5 | 300.0 | 546.8 | meets |
-| 29 | 6 | 0.8 | 34 | 66 | 125 | 5.61 | 32.9 | 292.0 | 555.5 | meets |
-| 30 | 6 | 0.8 | 35 | 68 | 121.2 | -3.85 | 32.6 | 300.0 | 461.4 | meets |
+| 1 | 6 | 0.4 | 37 | 69 | 125 | -8.92 | 32.3 | 304.0 | 268 | meets |
+| 2 | 6 | 0.4 | 35 | 67 | 125 | 1.3 | 32.5 | 296.0 | 271.7 | meets |
+| 3 | 6 | 0.4 | 36 | 68 | 125 | -1.8 | 32.6 | 300.0 | 286.2 | meets |
+| 4 | 6 | 0.4 | 39 | 71 | 125 | -16.8 | 32.4 | 312.0 | 259.8 | meets |
+| 5 | 6 | 0.4 | 36 | 68 | 125 | -3.55 | 32.5 | 300.0 | 246 | meets |
+| 6 | 6 | 0.6 | 38 | 70 | 125 | -12 | 32.3 | 308.0 | 225.3 | meets |
+| 7 | 6 | 0.4 | 39 | 72 | 121.2 | -18.7 | 32.5 | 316.0 | 234.7 | meets |
+| 8 | 6 | 0.4 | 36 | 68 | 125 | -8.06 | 32 | 300.0 | 264.5 | meets |
+| 9 | 6 | 0.4 | 37 | 70 | 121.2 | -9.52 | 32.6 | 308.0 | 261.9 | meets |
+| 10 | 6 | 0.4 | 37 | 69 | 125 | -10.8 | 32.4 | 304.0 | 248.7 | meets |
+| 11 | 6 | 0.4 | 37 | 70 | 121.2 | -10.5 | 32.6 | 308.0 | 280.7 | meets |
+| 12 | 6 | 0.4 | 39 | 71 | 125 | -17.3 | 32.4 | 312.0 | 259.8 | meets |
+| 13 | 6 | 0.6 | 36 | 68 | 125 | -4.06 | 32.3 | 300.0 | 233.7 | meets |
+| 14 | 6 | 0.4 | 36 | 69 | 121.2 | -7.36 | 32.3 | 304.0 | 254.3 | meets |
+| 15 | 6 | 0.4 | 39 | 71 | 125 | -18.8 | 32.2 | 312.0 | 265.9 | meets |
+| 16 | 6 | 0.4 | 39 | 71 | 125 | -15.6 | 32.7 | 312.0 | 253.4 | meets |
+| 17 | 6 | 0.8 | 34 | 67 | 121.2 | 0.698 | 32.3 | 296.0 | 267.4 | meets |
+| 18 | 6 | 0.4 | 38 | 71 | 121.2 | -16.9 | 32.3 | 312.0 | 243.3 | meets |
+| 19 | 6 | 0.4 | 37 | 70 | 121.2 | -10.5 | 32.7 | 308.0 | 241.9 | meets |
+| 20 | 6 | 0.4 | 37 | 69 | 125 | -8.4 | 32.6 | 304.0 | 311.5 | meets |
+| 21 | 6 | 0.4 | 37 | 69 | 125 | -8.54 | 32.5 | 304.0 | 304.7 | meets |
+| 22 | 6 | 0.6 | 36 | 68 | 125 | -4.76 | 32.1 | 300.0 | 311.5 | meets |
+| 23 | 6 | 0.4 | 39 | 72 | 121.2 | -17.9 | 32.6 | 316.0 | 312.8 | meets |
+| 24 | 6 | 0.8 | 37 | 69 | 125 | -12.7 | 32 | 304.0 | 321.4 | meets |
+| 25 | 6 | 0.8 | 37 | 69 | 125 | -6.55 | 32.6 | 304.0 | 386.2 | meets |
+| 26 | 6 | 0.8 | 33 | 65 | 125 | 5.86 | 32.2 | 288.0 | 374.9 | meets |
+| 27 | 6 | 0.4 | 38 | 71 | 121.2 | -15 | 32.5 | 312.0 | 364.3 | meets |
+| 28 | 6 | 0.4 | 38 | 71 | 121.2 | -14.7 | 32.7 | 312.0 | 366.1 | meets |
+| 29 | 6 | 0.8 | 38 | 70 | 125 | -13.8 | 32.5 | 308.0 | 375.2 | meets |
+| 30 | 6 | 0.4 | 38 | 71 | 121.2 | -14.2 | 32.5 | 312.0 | 292.9 | meets |
