@@ -15,7 +15,7 @@ riref iref_source 0 1g
 riref_series iref_source iref 1k
 
 * bias, with the buffer's tail diode on ibuf and the bias routes
-xbias vdd 0 iref vgn vcn vcp ibuf icmp mustra_bias
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xbuffer_diode ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 cibuf ibuf 0 20f
 cicmp icmp 0 20f

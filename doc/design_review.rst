@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan and the specification added one more case. Each finding below was worked by hand against the plan, and the plan or the design was changed where it failed. No limit of the specification was eased. The last column names the test or run that covers the finding. A row whose covering test belongs to a later part of the work says so.
+The plan was reviewed before design work started, and a second reading of the plan and the specification added one more case. The later steps were reviewed the same way before they were built (DR10 to DR17 for the corners, layout, model and flow, DR18 to DR24 for the straight transfer, the trim and the drawn amplifiers). Each finding below was worked by hand against the plan, and the plan or the design was changed where it failed. No limit of the specification was eased. The last column names the test or run that covers the finding. A row whose covering test belongs to a later part of the work says so.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - DR14
      - The stability bench held the comparator's 8.3 us delay and hysteresis transient. With the drawn core and its bias in the deck, one run would take about 210 s, at every corner and again under the Miller-cap fault.
      - serious
-     - The comparator's thresholds and delays are one of the model bench's block simulations (``benches/model_comparator.sp``), on the bias block's own ICMP, at every corner. The older ``comparator`` deck, with an ideal bias sink, stays for design work under ``signoff sim``. The stability bench keeps the AC loop gain, the tracking sweep and the charge transient, with the core as the buffer's load.
+     - The comparator's thresholds and delays are one of the model bench's block simulations (``benches/model_comparator.sp``), on the bias block's own ICMP, at every corner. The ``comparator`` deck now runs the drawn comparator on the bias block in its own configuration, ``signoff/mustra_comparator.toml``. The stability bench keeps the AC loop gain, the tracking sweep and the charge transient, with the core as the buffer's load.
      - CPU time printed by the stability, model and conv benches.
    * - DR15
      - The bin width is the period over MAX - MIN with whole codes, so it can only read 121, 125 or 129 ps and hides a ratio error of up to 3 %.
@@ -102,28 +102,63 @@ The plan was reviewed before design work started, and a second reading of the pl
      - serious
      - The planted logic fault ends the charge one clock edge late (a second hit-synchroniser stage), which moves C_D and every timestamp by a period. The logic bench checks each timestamp against the programmed hit time.
      - ``tests/faults/charge_one_edge_late.patch``, caught by ``logic_bench``. In a patched copy the logic bench reported 7628 failures.
+   * - DR18
+     - The transfer bowed. On transistors with the extracted core, 13 intervals from 4 to 8 ns departed from the line through their ends by up to 0.33 LSB at tt and 0.51 LSB at ff, and one of 30 mismatch samples read 1.2 LSB at tt. Two causes. DUMP dipped 92 mV when the fast current left it and was still 32 mV below CAP 4 ns into the charge, so CAP's step when the fast current returned to DUMP depended on the charge's length (-5.2 mV after 4 ns, -2.1 mV after 8 ns). The fast switch, with its gate at 0 V, was saturated at the bottom of the swing and in triode near the top, so the capacitance that the fast current charged rose from 1.270 to 1.328 pF over the swing.
+     - serious
+     - Both causes are mended where they arise. The buffer carries a replica of the fast current (11 units, about 62 uA at tt, cascoded) that is steered off its output to VDD while the fast current is on CAP, so its output sink keeps about 25 uA in every state and DUMP need not move when the charge starts (``doc/notes/buffer-replica-overlap.md``). The fast switches' gates are pulled down to VON instead of VSS, one nfet_01v8_lvt V_GS below a copy of VCP (about 0 V at ss, 0.23 V at tt and 0.54 V at ff), so the on switch stays saturated over the swing (``doc/notes/fast-gate-on-level.md``). «DR18_FIGURES»
+     - Stretch bench in ``signoff/mustra.toml`` at every corner (``line_above``, ``line_below``, printed as stretch rows), the density bench's INL (``inl_goal``, a stretch row at 0.2 LSB), ``make mismatch`` (``doc/mismatch.md``) and ``make crossed`` (``doc/crossed-corners.md``).
+   * - DR19
+     - CI time. Under the DNL fault the model bench reran its 400 s transistor conversion at every corner, and the step added a trim search and two extracted amplifiers with no budget.
+     - serious
+     - The model bench is split into density (block simulations, the model and 20,000 hits, for DNL and INL) and model (block simulations, the model's six conversions and the same six on transistors, for the agreement), which share no results, so the comparator-tail fault reruns only density. Every new bench prints its CPU time (``analysis_cpu_s``, ``trim_cpu_s``), the configurations run side by side in ``make signoff``, and the trim search leaves out its second transient pair when the nominal code is already the nearest. One conversion with the core and both amplifiers drawn took 210.2 s of analysis time at tt (``signoff sim signoff/mustra.toml conv --corner tt --samples 0`` on commit 427554d, run beside the density bench). «DR19_FIGURES»
+     - CPU time printed by each bench; the time of ``.ci/run`` on a clean clone.
+   * - DR20
+     - A trim aimed at one charge's ratio of discharge to charge time carries the switches' offsets, about 1 % away from the slope that sets the bin, so a port could meet a 0.25 % residual with its bin three codes off.
+     - serious
+     - The trim bench takes the stretch as the slope between an 8 ns and a 4 ns charge, with the charge windows as programmed and the steered windows checked against them within 30 ps. It tabulates I_F over the 32 codes at an operating point, scales the simulated stretch at code 16 by each code's I_F, and confirms the nearest code with a second pair.
+     - Trim rows at every corner and over five samples at tt (``trim_residual``, ``trim_code``, ``trim_monotonic`` and their ``_samples`` rows), and ``make crossed``.
+   * - DR21
+     - A change that missed a met row could be listed as pending, which ends SIGNOFF OPEN with exit 0, so CI would pass with a locked row missed.
+     - serious
+     - ``signoff/pending`` is empty. Every configuration must end SIGNOFF PASS.
+     - ``signoff run`` of every configuration in CI.
+   * - DR22
+     - The line departure was to be judged in the core's configuration, which simulates the buffer's schematic, while half of the bow came from the buffer's recovery.
+     - serious
+     - The stretch bench also runs in ``signoff/mustra.toml``, where the core, the buffer and the comparator are simulated from their extractions and ss_lowcap is a corner, and its line departure is printed there.
+     - Stretch rows ``line_above`` and ``line_below`` in ``signoff/mustra.toml``.
+   * - DR23
+     - The Miller-cap and comparator-tail faults patched the blocks' schematics, which no longer simulate once the blocks are drawn, so the faults tested nothing.
+     - serious
+     - Each fault patches the block's layout script and rebuilds the GDS (``build = "make gds"``). The Miller capacitor is drawn 4 by 4 um instead of 8 by 8 um, which took the phase margin at tt from 77.5 to 34.8 deg in a patched copy. The comparator's tail devices are drawn 0.75 um wide instead of 6 um, which took the model's DNL at tt to 11.1 LSB in a patched copy. A tail of 0.5 um, the same width as the fault on the undrawn comparator, stopped the density bench's steering fit instead, because the comparator fell only after the steering deck's 300 ns discharge, and the fault check does not count a bench that stops as a failed row.
+     - The faults check of ``signoff run signoff/mustra.toml``.
+   * - DR24
+     - ``scripts/model_bench.py`` fitted its steering steps with a Python copy of the equations that ``model/mustra_analog.sv`` solves, and no test held the two together.
+     - minor
+     - ``tests/test_model_equations.py`` runs the model in Icarus (``tests/rtl/model_equations_tb.sv``) and the Python copy on the same parameters, the typical file and a copy with unequal tables and steps, over charges of 4, 5.3, 6.7 and 8 ns and a discharge run down to the sink's floor, through the reset. The two agree within 20 uV (16 nV in the run of commit 6b3f6fb), and the test also shows that a factor of 2 or a swapped sign in five of the parameters moves the Python copy far outside that tolerance.
+     - ``tests/test_model_equations.py``.
    * - X1
      - Crossed corner. Fast devices at 1.62 V and 85 C (ff process, low passives), where the buffer has its least margin and the largest lag.
      - check
-     - Every row met. The buffer's worst phase margin is 70.6 deg (charge), the tracking error 4.9 mV and the lag at the end of the charge +8.0 mV. The conversion gave a calibrated error of 0.8 LSB and a bin of 125 ps. No block was changed for it.
+     - Every row met. The buffer's worst phase margin is 67.3 deg (discharge), the tracking error 1.7 mV and DUMP less CAP at the end of the charge -12.0 mV. The conversion gave a calibrated error of 0.6 LSB and a bin of 125 ps, and the trim chose code 18. The stretch bench's line departure, +0.116/-0.146 LSB, misses the 0.1 LSB goal at this corner alone. No block was changed for it.
      - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
    * - X2
      - Crossed corner. Slow devices at 1.62 V and 85 C (ss process, high passives), where the slow current's compliance is worst.
      - check
-     - Every row met. The slow current moves by 2.0 % over 0.30 to 0.85 V, and the stretch slope reads 33.1, so the bin is 121.2 ps and the calibrated error 0.8 LSB. No block was changed for it.
+     - Every row met. The slow current moves by 2.0 % over 0.30 to 0.85 V, and the stretch slope reads 32.6, so the bin is 121.2 ps and the calibrated error 0.8 LSB. The trim chose code 11. No block was changed for it.
      - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
    * - X3
      - Crossed corner. Fast devices at 1.98 V and -40 C (ff process, low passives).
      - check
-     - Every row met, with a calibrated error of 0.8 LSB, a bin of 125 ps and a worst phase margin of 79.5 deg. No block was changed for it.
+     - Every row met, with a calibrated error of 0.4 LSB, a bin of 125 ps and a worst phase margin of 79.2 deg. The trim chose code 11. No block was changed for it.
      - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
    * - X4
      - Crossed corner. Slow devices with low resistors and capacitors (ss process, 1.62 V, -40 C), the passives against the transistors.
      - check
-     - Every row met, with a calibrated error of 0.6 LSB, a bin of 125 ps and a worst phase margin of 74.2 deg. The Miller resistor's low corner costs 8 deg against ss_lowcap. No block was changed for it.
+     - Every row met, with a calibrated error of 0.4 LSB, a bin of 129.0 ps and a worst phase margin of 75.3 deg. The trim kept code 16. No block was changed for it.
      - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
    * - X5
      - Crossed corner. Fast devices with high resistors and capacitors (ff process, 1.98 V, 85 C), the passives against the transistors.
      - check
-     - Every row met, with a calibrated error of 0.8 LSB, a bin of 121.2 ps and a worst phase margin of 85.5 deg. No block was changed for it.
+     - Every row met, with a calibrated error of 0.4 LSB, a bin of 121.2 ps and a worst phase margin of 81.9 deg. The trim chose code 9, the lowest of any corner. No block was changed for it.
      - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
