@@ -21,7 +21,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - With end hits 50 ps inside the period and round intervals, an ideal converter already reads 1.03 to 1.10 LSB off after calibration, so the 1 LSB row could not close.
      - serious
      - End hits within 5 ps of the period ends (4.005 and 7.995 ns) and intervals of 4.8, 5.6, 6.4 and 7.2 ns. The quantisation then costs at most 0.85 LSB.
-     - conv bench (``cal_error_tt`` with 5 mismatch samples, ``cal_error`` at every corner). The model covers every quantisation phase: ``make density-sweep`` puts 200,000 hits uniform over the period through the model at tt, and its worst calibrated timestamp error was 0.79 LSB (``doc/density-sweep.md``).
+     - conv bench (``cal_error_tt`` with 5 mismatch samples, ``cal_error`` at every corner). The model covers every quantisation phase: ``make density-sweep`` puts 200,000 hits uniform over the period through the model at tt, and its worst calibrated timestamp error was 0.59 LSB with the parameters of the sign-off of commit f7ce955 (``doc/density-sweep.md``).
    * - DR3
      - An adc_bridge with a band between in_low and in_high passes an unknown state, and Icarus then sees two rising edges on one clock edge. A bridge also reports a crossing at the next time point, so a hit 5 ps before a clock edge can be seen after it.
      - serious
@@ -105,12 +105,12 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - DR18
      - The transfer bowed. On transistors with the extracted core, 13 intervals from 4 to 8 ns departed from the line through their ends by up to 0.33 LSB at tt and 0.51 LSB at ff, and one of 30 mismatch samples read 1.2 LSB at tt. Two causes. DUMP dipped 92 mV when the fast current left it and was still 32 mV below CAP 4 ns into the charge, so CAP's step when the fast current returned to DUMP depended on the charge's length (-5.2 mV after 4 ns, -2.1 mV after 8 ns). The fast switch, with its gate at 0 V, was saturated at the bottom of the swing and in triode near the top, so the capacitance that the fast current charged rose from 1.270 to 1.328 pF over the swing.
      - serious
-     - Both causes are mended where they arise. The buffer carries a replica of the fast current (11 units, about 62 uA at tt, cascoded) that is steered off its output to VDD while the fast current is on CAP, so its output sink keeps about 25 uA in every state and DUMP need not move when the charge starts (``doc/notes/buffer-replica-overlap.md``). The fast switches' gates are pulled down to VON instead of VSS, one nfet_01v8_lvt V_GS below a copy of VCP (about 0 V at ss, 0.23 V at tt and 0.54 V at ff), so the on switch stays saturated over the swing (``doc/notes/fast-gate-on-level.md``). «DR18_FIGURES»
+     - Both causes are mended where they arise. The buffer carries a replica of the fast current (11 units, about 62 uA at tt, cascoded) that is steered off its output to VDD while the fast current is on CAP, so its output sink keeps about 25 uA in every state and DUMP need not move when the charge starts (``doc/notes/buffer-replica-overlap.md``). The fast switches' gates are pulled down to VON instead of VSS, one nfet_01v8_lvt V_GS below a copy of VCP (about 0 V at ss, 0.23 V at tt and 0.54 V at ff), so the on switch stays saturated over the swing (``doc/notes/fast-gate-on-level.md``). In the sign-off of commit f7ce955 DUMP less CAP 4 ns into the charge is -5.2 mV at tt and -12.5 mV at ff (-31.6 and -57.1 mV before), the stretch bench's line departure is within -0.090 to +0.071 LSB at every corner (-0.28 to +0.23 LSB at ff before), and the model's INL is at most 0.13 LSB (0.45 LSB at ff before). All 30 mismatch samples of ``make mismatch`` meet 1 LSB (0.4 to 0.8 LSB). The goal of 0.1 LSB is missed at the crossed corner of fast devices at 1.62 V and 85 C (-0.146 to +0.116 LSB).
      - Stretch bench in ``signoff/mustra.toml`` at every corner (``line_above``, ``line_below``, printed as stretch rows), the density bench's INL (``inl_goal``, a stretch row at 0.2 LSB), ``make mismatch`` (``doc/mismatch.md``) and ``make crossed`` (``doc/crossed-corners.md``).
    * - DR19
      - CI time. Under the DNL fault the model bench reran its 400 s transistor conversion at every corner, and the step added a trim search and two extracted amplifiers with no budget.
      - serious
-     - The model bench is split into density (block simulations, the model and 20,000 hits, for DNL and INL) and model (block simulations, the model's six conversions and the same six on transistors, for the agreement), which share no results, so the comparator-tail fault reruns only density. Every new bench prints its CPU time (``analysis_cpu_s``, ``trim_cpu_s``), the configurations run side by side in ``make signoff``, and the trim search leaves out its second transient pair when the nominal code is already the nearest. One conversion with the core and both amplifiers drawn took 210.2 s of analysis time at tt (``signoff sim signoff/mustra.toml conv --corner tt --samples 0`` on commit 427554d, run beside the density bench). «DR19_FIGURES»
+     - The model bench is split into density (block simulations, the model and 20,000 hits, for DNL and INL) and model (block simulations, the model's six conversions and the same six on transistors, for the agreement), which share no results, so the comparator-tail fault reruns only density. Every new bench prints its CPU time (``analysis_cpu_s``, ``trim_cpu_s``), the configurations run side by side in ``make signoff``, and the trim search leaves out its second transient pair when the nominal code is already the nearest. One conversion with the core and both amplifiers drawn took 210.2 s of analysis time at tt (``signoff sim signoff/mustra.toml conv --corner tt --samples 0`` on commit 427554d, run beside the density bench). In that sign-off the density bench took 167 to 281 s of analysis time, the model bench 638 to 733 s and the trim bench 57 to 102 s, and ``.ci/run`` took 26.4 minutes on 8 cores on a clean clone.
      - CPU time printed by each bench; the time of ``.ci/run`` on a clean clone.
    * - DR20
      - A trim aimed at one charge's ratio of discharge to charge time carries the switches' offsets, about 1 % away from the slope that sets the bin, so a port could meet a 0.25 % residual with its bin three codes off.

@@ -51,7 +51,7 @@ def transfer(run, model_run, record, result, out):
     upper.plot(intervals[kept], record.code[kept], ".", markersize=1, color="tab:blue",
                label=f"model, {record.code.size} hits")
     upper.plot([c.delta * 1e9 for c in conversions], [c.code for c in conversions], "o",
-               markerfacecolor="none", color="tab:red", label="transistors, extracted core")
+               markerfacecolor="none", color="tab:red", label="transistors, drawn blocks extracted")
     upper.set_ylabel("CODE")
     upper.legend(loc="upper left")
     upper.grid(alpha=0.3)

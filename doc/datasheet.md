@@ -2,7 +2,7 @@
 
 Mustra is the fine-time interpolator of the PTP timestamp unit in a SKY130 10G Ethernet PHY. It measures the interval from the rising edge of an asynchronous packet-start strobe (HIT) to the second following rising edge of the 250 MHz reference clock (CLK). The interval lies between 4 and 8 ns and is returned as a 7-bit code with a 125 ps bin, one thirty-second of the clock period. Timestamps are compared across ports, so the design holds gain and offset matching ahead of speed.
 
-The interval is stretched by 32 on a MIM capacitor. A fast current of 50 uA charges CAP from VSTART during the interval, and a current 32 times smaller then discharges it while a 7-bit counter runs on CLK, until the comparator sees VSTART again. Both currents flow at all times and are steered either onto CAP or into a dump node that a unity-gain buffer holds at the CAP voltage, so no charge is shared when a ramp starts.
+The interval is stretched by 32 on a MIM capacitor. A fast current of 50 uA charges CAP from VSTART during the interval, and a current 32 times smaller then discharges it while a 7-bit counter runs on CLK, until the comparator sees VSTART again. Both currents flow at all times and are steered either onto CAP or into a dump node that a unity-gain buffer holds at the CAP voltage, so no charge is shared when a ramp starts. The buffer's output sink keeps the same current in every state, because a replica of the fast current leaves its output while the fast current is on CAP, and the fast switches' gates are pulled down to an on-level that keeps the switch on CAP saturated over the swing. A static trim input sets the ratio of the two currents in steps of 0.39 %, so that ports on one bias can be matched.
 
 ## Ports
 
@@ -16,6 +16,7 @@ The interval is stretched by 32 on a MIM capacitor. A fast current of 50 uA char
 | VSTART | input | start voltage, 0.35 V |
 | CODE[6:0] | output | fine code, new at the rising edge of READY; 127 flags an overflow or an aborted discharge |
 | READY | output | falls at the CLK edge that starts the discharge and rises when CODE is new |
+| TRIM[4:0] | input, static | ratio trim, I_F = 120 + TRIM/2 unit currents, 16 nominal |
 
 ## Operating conditions
 
@@ -27,6 +28,7 @@ The interval is stretched by 32 on a MIM capacitor. A fast current of 50 uA char
 | IREF | | 1.5625 | | uA |
 | VSTART | | 0.35 | | V |
 | interval, HIT to the second following rising CLK edge | 4 | | 8 | ns |
+| TRIM | 0 | 16 | 31 | |
 
 The corners of every figure below are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and capacitors), ff (1.98 V, 85 C, low resistors and capacitors) and ss_lowcap (slow devices at 1.62 V and -40 C with low MIM capacitance, which gives the largest swing on CAP).
 
@@ -48,48 +50,89 @@ MIN and MAX can be found in two ways. In the field and in the model, code densit
 
 ## Electrical characteristics
 
-Every figure is tagged with the netlist it comes from (model, schematic or extracted) and with whether it is taken before or after calibration. "Extracted" means the whole circuit or block with the drawn core extracted from its layout, and the bias, buffer, comparator and drive as schematics with junction areas and wire estimates. The logic takes part through its RTL. "Model" is the real-number model, whose parameters come from block simulations of the extracted core and the schematic blocks at the same corner. All figures were printed by the sign-off of commit 1e7ec0b, run by `.ci/run` on a clean clone on 2026-12-20.
+Every figure is tagged with the netlist it comes from (model, schematic or extracted) and with whether it is taken before or after calibration. "Extracted" means the whole circuit or block with the core, the buffer and the comparator extracted from their layouts, and the bias and drive as schematics with junction areas and wire estimates. The logic takes part through its RTL. "Model" is the real-number model, whose parameters come from block simulations of the same netlists at the same corner. Every figure is taken at TRIM = 16. All figures were printed by the sign-off of commit f7ce955, run by `.ci/run` on a clean clone on 2026-12-20.
 
 | parameter | limit | tt | ss | ff | ss_lowcap | netlist | calibration |
 |---|---|---|---|---|---|---|---|
-| codes at 4.005 and 7.995 ns (MIN, MAX) | | 37, 69 | 37, 69 | 37, 69 | 37, 69 | extracted | before |
-| bin width, T / (MAX - MIN) | 115 to 135 ps | 125 ps | 125 ps | 125 ps | 125 ps | extracted | before |
-| analogue stretch, slope between the end conversions | | 32.37 | 31.99 | 32.09 | 31.81 | extracted | before |
-| calibrated code error, intervals 4.8 to 7.2 ns | 1 LSB at tt, 2 LSB | 0.8 LSB | 0.6 LSB | 0.4 LSB | 0.6 LSB | extracted | after |
-| the same, 5 mismatch samples | 1 LSB | 0.4 to 0.8 LSB | | | | extracted | after |
-| fast-to-slow current ratio, sigma / mean, 30 mismatch samples | 1.2 % | 0.56 % | | | | extracted | before |
-| MIN, MAX from code density, 20,000 hits | | 37.45, 69.81 | 37.41, 69.41 | 37.31, 69.38 | 37.35, 69.17 | model | before |
-| LSB from code density | | 123.6 ps | 125.0 ps | 124.7 ps | 125.7 ps | model | after |
-| \|DNL\| | 0.5 LSB | 0.08 LSB | 0.09 LSB | 0.11 LSB | 0.08 LSB | model | after |
-| \|INL\| (stretch) | 1 LSB | 0.31 LSB | 0.09 LSB | 0.45 LSB | 0.12 LSB | model | after |
-| model against transistors, worst calibrated code difference | 1 LSB | 0 LSB | 1 LSB | 0 LSB | 0 LSB | model, extracted | after |
-| the same from the trip times, as fractions of a code | | 0.04 LSB | 0.03 LSB | 0.04 LSB | 0.03 LSB | model, extracted | after |
-| dead time, HIT to READY, 8 ns charge | 340 ns | 304 ns | 304 ns | 304 ns | 304 ns | extracted | |
-| CAP peak, 8 ns charge | | 0.664 V | 0.625 V | 0.704 V | 0.704 V | extracted | |
-| input-referred rms time noise (stretch), .noise estimate | 20 ps | 9.6 ps | 8.9 ps | 10.2 ps | 8.9 ps | extracted | |
-| buffer phase margin, worst of idle, charge and discharge | 60 deg | 79.9 deg | 88.4 deg | 71.9 deg | 82.3 deg | extracted | |
-| buffer tracking error, 0.30 to 0.85 V | | 2.2 mV | 2.4 mV | 2.9 mV | 2.4 mV | extracted | |
-| DUMP less CAP at the end of an 8 ns charge | | -8.3 mV | -9.4 mV | +0.9 mV | -9.3 mV | extracted | |
-| start-up, nodes within 1 mV after a 1 us supply ramp | 20 us (own row) | 11.8 us | 11.6 us | 11.9 us | 11.6 us | extracted | |
+| codes at 4.005 and 7.995 ns (MIN, MAX) | | 37, 70 | 37, 69 | 38, 71 | 37, 68 | extracted | before |
+| bin width, T / (MAX - MIN) | 115 to 135 ps | 121.2 ps | 125 ps | 121.2 ps | 129.0 ps | extracted | before |
+| analogue stretch, slope between the end conversions | | 32.49 | 32.00 | 32.83 | 31.91 | extracted | before |
+| calibrated code error, intervals 4.8 to 7.2 ns | 1 LSB at tt, 2 LSB | 0.4 LSB | 0.8 LSB | 0.6 LSB | 0.4 LSB | extracted | after |
+| the same, 5 mismatch samples | 1 LSB | 0.4 LSB in every sample | | | | extracted | after |
+| fast-to-slow current ratio, sigma / mean, 30 mismatch samples | 1.2 % | 0.59 % | | | | extracted | before |
+| discharge time off a straight line through six charges from 4 to 8 ns | | -0.053 to +0.044 LSB | -0.037 to +0.031 LSB | -0.090 to +0.071 LSB | -0.053 to +0.039 LSB | extracted | before |
+| MIN, MAX from code density, 20,000 hits | | 37.82, 70.31 | 37.39, 69.47 | 38.27, 71.03 | 37.29, 69.21 | model | before |
+| LSB from code density | | 123.1 ps | 124.7 ps | 122.1 ps | 125.3 ps | model | after |
+| \|DNL\| | 0.5 LSB | 0.07 LSB | 0.09 LSB | 0.07 LSB | 0.06 LSB | model | after |
+| \|INL\| (stretch) | 1 LSB | 0.10 LSB | 0.11 LSB | 0.13 LSB | 0.09 LSB | model | after |
+| model against transistors, worst calibrated code difference | 1 LSB | 0 LSB | 1 LSB | 0.81 LSB | 0.78 LSB | model, extracted | after |
+| the same from the trip times, as fractions of a code | | 0.04 LSB | 0.06 LSB | 0.05 LSB | 0.03 LSB | model, extracted | after |
+| dead time, HIT to READY, 8 ns charge | 340 ns | 308 ns | 304 ns | 312 ns | 300 ns | extracted | |
+| CAP peak, 8 ns charge | | 0.654 V | 0.615 V | 0.698 V | 0.689 V | extracted | |
+| input-referred rms time noise (stretch), .noise estimate | 20 ps | 9.3 ps | 8.8 ps | 9.9 ps | 8.8 ps | extracted | |
+| buffer phase margin, worst of idle, charge and discharge | 60 deg | 77.4 deg | 90.1 deg | 67.7 deg | 81.3 deg | extracted | |
+| buffer tracking error, 0.30 to 0.85 V | | 1.1 mV | 1.5 mV | 1.8 mV | 1.5 mV | extracted | |
+| DUMP less CAP 4 ns into the charge | | -5.2 mV | +0.3 mV | -12.5 mV | -1.0 mV | extracted | |
+| DUMP less CAP at the end of an 8 ns charge | | -9.7 mV | -6.7 mV | -12.9 mV | -5.8 mV | extracted | |
+| comparator fall delay at 1.56 mV/ns, on the bias block | 10 ns (own row) | 8.0 ns | 8.3 ns | 9.4 ns | | extracted comparator | |
+| comparator hysteresis | 1 to 10 mV (own row) | 3.3 mV | 2.8 mV | 4.1 mV | | extracted comparator | |
+| start-up, nodes within 1 mV after a 1 us supply ramp | 20 us (own row) | 12.8 us | 12.7 us | 12.9 us | 12.7 us | extracted | |
 | CODE after a discharge with the comparator held low | 127 | 127 | 127 | 127 | 127 | extracted | |
 | READY back after that abort | | 28 ns | 28 ns | 28 ns | 28 ns | extracted | |
-| total power, 1.8 V, 27 C, one hit per us | 0.8 mW | 0.416 mW | | | | extracted | |
+| total power, 1.8 V, 27 C, one hit per us | 0.8 mW | 0.541 mW | | | | extracted | |
 
-The calibrated code error uses whole-code MIN and MAX from the two end conversions of the same run, and the four intervals at 4.8, 5.6, 6.4 and 7.2 ns, each placed so that the quantisation of MIN and MAX costs at most 0.85 LSB on an ideal converter. The model and the transistors agree on the analogue trip time within 0.05 of a code at every corner. A whole code can still differ by one where a trip falls close to a clock edge, which is why the agreement reads 1 LSB at ss (the 7.2 ns conversion gives 63 in the model and 62 on transistors).
+The calibrated code error uses whole-code MIN and MAX from the two end conversions of the same run, and the four intervals at 4.8, 5.6, 6.4 and 7.2 ns, each placed so that the quantisation of MIN and MAX costs at most 0.85 LSB on an ideal converter. The model and the transistors agree on the analogue trip time within 0.06 of a code at every corner. A whole code can still differ by one where a trip falls close to a clock edge, which is why the agreement reads 1 LSB at ss (the 5.6 and 7.2 ns conversions give 50 and 63 in the model and 49 and 62 on transistors) and about 0.8 LSB at ff and ss_lowcap, where MAX differs by one.
+
+The comparator's rows come from its own configuration, where the drawn comparator runs on the bias block and its input ramps at the discharge slope. Its delay is taken from the crossing of its falling threshold, as the model takes it. Measured from the crossing of VSTART instead it reads 8.2, 7.8 and 10.3 ns at tt, ss and ff.
 
 With code density, CODE = 127 counts as a code of its own. Its hits lie inside the period, so a converter that folds part of the period into it shows a wide code and fails the DNL limit. No hit gave 127 at any corner.
 
-A longer sweep of the hit phase, 200,000 hits in five records at tt through the model (`make density-sweep`, doc/density-sweep.md), gave |DNL| 0.05 LSB and |INL| 0.29 LSB pooled, with the INL of single 40,000-hit records between 0.24 and 0.49 LSB, and a worst calibrated timestamp error of 0.79 LSB.
+A longer sweep of the hit phase, 200,000 hits in five records at tt through the model with the parameters of this sign-off (`make density-sweep`, doc/density-sweep.md), gave |DNL| 0.04 LSB and |INL| 0.10 LSB pooled, with the INL of single 40,000-hit records between 0.06 and 0.31 LSB, and a worst calibrated timestamp error of 0.59 LSB.
 
-The model's main parameters at tt are I_F = 49.75 uA, I_S = 1.546 uA (ratio 32.19), a capacitance on CAP of 1.28 pF, a comparator offset of 0.37 mV with 4.09 mV of hysteresis, and comparator delays of 8.2 ns at the discharge slope and 2.3 ns at the charge slope. model/README.md lists every parameter and the block simulation that gives it.
+The model's main parameters at tt are I_F = 49.74 uA, I_S = 1.546 uA (ratio 32.18), a capacitance on CAP of 1.33 pF, a comparator offset of 1.39 mV with 3.46 mV of hysteresis, and comparator delays of 8.8 ns at the discharge slope and 2.7 ns at the charge slope. model/README.md lists every parameter and the block simulation that gives it.
+
+## Linearity
+
+Two mechanisms bowed the transfer, and both are mended where they arise. When the charge starts the fast current leaves DUMP. A replica of it, inside the buffer, leaves the buffer's output at the same time, so the output sink keeps its current and DUMP does not dip. Before, DUMP dipped by 92 mV and CAP's step when the fast current left it depended on the charge's length. The fast switch's gate is pulled down to VON, one V_GS below a copy of the cascode bias (about 0 V at ss, 0.23 V at tt and 0.54 V at ff), instead of to ground. The switch on CAP then stays saturated over the swing, and the capacitance that the fast current charges no longer rises with the voltage.
+
+| figure | before (sign-off of commit 1e7ec0b) | after (sign-off of commit f7ce955) | netlist |
+|---|---|---|---|
+| discharge time off a straight line, tt | -0.19 to +0.15 LSB | -0.053 to +0.044 LSB | extracted |
+| the same, ff | -0.28 to +0.23 LSB | -0.090 to +0.071 LSB | extracted |
+| DUMP less CAP 4 ns into the charge, tt / ff | -31.6 / -57.1 mV | -5.2 / -12.5 mV | extracted |
+| \|INL\|, tt / ss / ff / ss_lowcap | 0.31 / 0.09 / 0.45 / 0.12 LSB | 0.10 / 0.11 / 0.13 / 0.09 LSB | model |
+
+Before the change the line departure was taken in the core's configuration, which simulated the buffer's schematic; after it, in the whole circuit with every drawn block extracted. Over 30 mismatch samples at tt every calibrated error now lies within 1 LSB, 0.4 to 0.8 LSB, where one sample read 1.2 LSB before (doc/mismatch.md). At the crossed corner of fast devices at 1.62 V and 85 C the line departure reads -0.146 to +0.116 LSB (doc/crossed-corners.md).
+
+## Ratio trim
+
+TRIM[4:0] sets the fast current to 120 + TRIM/2 unit currents, from trim groups of 8, 4, 2 and 1 units and a half unit (two units in series) beside 120 base units in the common-centroid array. Each group is switched by its gates, so no switch sits in the fast path. At tt I_F runs from 46.6 uA at TRIM = 0 to 52.6 uA at TRIM = 31, with steps of 0.376 to 0.404 % of the nominal current, and every code's current exceeds the last at every corner and sample.
+
+The trim bench finds the code whose stretch lies nearest 32. The stretch is the slope of the discharge time against the charge window between a 4 ns and an 8 ns charge, as the bin takes it. The stretches at TRIM = 16 and at the chosen code are simulated, and those at the other codes are the one at 16 scaled by each code's fast current from an operating-point table.
+
+| corner | stretch at 16 | stretch at 0 | stretch at 31 | chosen code | trimmed stretch | residual |
+|---|---|---|---|---|---|---|
+| tt | 32.51 | 30.48 | 34.41 | 12 | 32.02 | +0.05 % |
+| ss | 32.06 | 30.06 | 33.93 | 16 | 32.06 | +0.18 % |
+| ff | 32.85 | 30.80 | 34.77 | 9 | 31.99 | -0.04 % |
+| ss_lowcap | 32.00 | 30.00 | 33.86 | 16 | 32.00 | -0.01 % |
+| tt, sample 1 | 32.32 | 30.30 | 34.21 | 14 | 32.07 | +0.23 % |
+| tt, sample 2 | 32.49 | 30.47 | 34.38 | 12 | 32.01 | +0.02 % |
+| tt, sample 3 | 32.59 | 30.56 | 34.50 | 11 | 31.98 | -0.05 % |
+| tt, sample 4 | 32.48 | 30.46 | 34.36 | 12 | 31.98 | -0.05 % |
+| tt, sample 5 | 32.49 | 30.46 | 34.40 | 12 | 32.01 | +0.04 % |
+
+The limit on the residual is 0.25 %, half a step and margin, and the chosen code must lie from 1 to 30 so that the trim can still move both ways. Over the crossed corners the stretch at 16 spans 31.7 to 33.0 and the codes 9 to 18 (doc/crossed-corners.md). All figures are extracted and before calibration.
+
+![stretch against trim code at tt](trim.png)
 
 ## Power
 
-At 1.8 V, 27 C and one hit per microsecond the total is 0.416 mW (extracted, tt), against the 0.8 mW limit.
+At 1.8 V, 27 C and one hit per microsecond the total is 0.541 mW (extracted, tt), against the 0.8 mW limit.
 
 | part | power | from |
 |---|---|---|
-| analogue blocks and the drive | 0.234 mW | whole circuit for 2 us with hits 1 us apart, extracted core |
+| analogue blocks and the drive | 0.359 mW | whole circuit for 2 us with hits 1 us apart |
 | logic, idle | 0.169 mW | synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists |
 | logic, counting | 0.232 mW | the same |
 | busy fraction | 0.210 | READY low over the 2 us run |
@@ -100,32 +143,38 @@ The total is the analogue power plus the logic's idle and counting power weighte
 
 | block | area | from |
 |---|---|---|
-| core: mirror arrays, steering and reset switches, 1 pF MIM array | 138.24 x 131.32 um, 18,153 um2 | drawn by layout/mustra_core.py, DRC clean in KLayout and Magic, LVS matched (167 devices, 13 ports) |
+| core: mirror arrays with the trim units, steering and reset switches, 1 pF MIM array | 138.24 x 145.52 um, 20,116 um2 | layout/mustra_core.py, LVS matched (186 devices, 18 ports) |
+| buffer: input pair, loads, replica sink, Miller and feed-forward MIM capacitors, nulling resistor | 3,709.9 um2 | layout/mustra_buffer.py, LVS matched (29 devices) |
+| comparator | 61.70 x 27.85 um, 1,718 um2 | layout/mustra_comparator.py, LVS matched (25 devices) |
 | control logic | 1,294 um2 of cells (171 cells with 46 tap cells) on a 70 x 70 um die | the kit's stock OpenROAD flow, sky130_fd_sc_hd, routed with no violation |
 
-The bias, buffer, comparator and drive are not drawn, so their area is not reported. The flow's timing at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) with a 5 % derate leaves 0.377 ns of setup slack and 0.213 ns of hold slack.
+Every drawn block has no error in the kit's KLayout DRC deck or in Magic's full rules. The bias and the drive are not drawn, so their area is not reported. The flow's timing at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) with a 5 % derate leaves 0.377 ns of setup slack and 0.213 ns of hold slack.
 
 ## Plots
 
-The plots were generated by `scripts/datasheet_plots.py` from the model bench's tt folder of the sign-off of commit 1e7ec0b, run by `.ci/run` on a clean clone on 2026-12-20. The first shows the code against the interval for 20,000 hits through the model and the six conversions on transistors, with the calibrated timestamp error below it. The second shows DNL and INL from the same code density, after calibration.
+The plots were generated by `scripts/datasheet_plots.py` and `scripts/trim_plot.py` from the tt folders of the density, model and trim benches of the sign-off of commit f7ce955. The first shows the code against the interval for 20,000 hits through the model and the six conversions on transistors, with the calibrated timestamp error below it. The second shows DNL and INL from the same code density, after calibration.
 
 ![code and calibrated error against interval](transfer.png)
 
 ![DNL and INL](linearity.png)
 
-The third shows CAP and DUMP through an 8 ns charge and its discharge, from the model bench's steering block simulation (bias, extracted core, buffer, drive and comparator, with the drive commands from sources). DUMP dips at the start of the charge and overshoots at its end, and follows CAP within a few mV through the discharge.
+The third shows CAP and DUMP through an 8 ns charge and its discharge, from the density bench's steering block simulation (bias, extracted core, buffer and comparator, drive, with the drive commands from sources). DUMP dips by about 25 mV at the start of the charge, rings for a few nanoseconds at its end, and follows CAP within a few mV through the discharge.
 
 ![CAP and DUMP through one conversion](conversion.png)
 
-The drawn core, from `make layout-png`:
+The drawn blocks, from `make layout-png`:
 
 ![drawn core](mustra_core_layout.png)
+
+![drawn buffer](mustra_buffer_layout.png)
+
+![drawn comparator](mustra_comparator_layout.png)
 
 ## What the figures do not cover
 
 - The noise figure is an estimate from .noise of the comparator and the current sources, referred to the input through the charge slope, because ngspice has no periodic noise analysis and its devices are silent in transient.
-- Mismatch is run at tt only: 5 samples of the whole conversion in sign-off, 30 samples of the ratio, and 30 samples of the whole conversion outside sign-off (doc/mismatch.md, where 29 of 30 samples meet 1 LSB and one reads 1.2 LSB). The model rows carry no mismatch.
-- The crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are recorded in doc/crossed-corners.md from an earlier run of the same circuit. They were not run again for this datasheet.
-- The bias, buffer, comparator and drive are schematics with junction areas and wire estimates, not extracted layouts.
+- Mismatch is run at tt only: 5 samples of the whole conversion and of the trim in sign-off, 30 samples of the ratio, and 30 samples of the whole conversion outside sign-off (doc/mismatch.md). The model rows carry no mismatch.
+- The crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are recorded in doc/crossed-corners.md from a run of commit 548127b, whose circuits are those of commit f7ce955. The comparator's own configuration was not run there.
+- The bias and the drive are schematics with junction areas and wire estimates, not extracted layouts.
 - The flow's own LVS step fails as installed and was not run for the logic.
-- A whole-circuit conversion on the extracted core takes about 400 s of ngspice time, above the plan's 5 CPU-minutes.
+- A whole-circuit conversion with the three blocks drawn takes 375 to 382 s of ngspice time under the sign-off's load, above the plan's 5 CPU-minutes.

@@ -10,7 +10,7 @@ Each command edge moves its switch after the drive's delay. The fast switch adds
 
 ## Parameters
 
-The parameter file is named by `+model_params=FILE`. Each line is a name and one value, or a name and the values of a table, and lines starting with `#` are comments. A missing, repeated, unknown or garbled entry stops the simulation. `scripts/model_bench.py` writes the file from the block simulations of its corner (params.txt in its run folder), and `params_tt.txt` is that file from the typical corner.
+The parameter file is named by `+model_params=FILE`. Each line is a name and one value, or a name and the values of a table, and lines starting with `#` are comments. A missing, repeated, unknown or garbled entry stops the simulation. `scripts/model_bench.py` writes the file from the block simulations of its corner (params.txt in the run folder of the density bench and of the model bench, which each run their own block simulations), and `params_tt.txt` is the density bench's file from the typical corner.
 
 | name | unit | content | block simulation |
 |---|---|---|---|
@@ -25,6 +25,8 @@ The parameter file is named by `+model_params=FILE`. Each line is a name and one
 | fast_on_ps, fast_off_ps, slow_on_ps, slow_off_ps, reset_on_ps, reset_off_ps | ps | delay from a command edge to its switch gate's edge at VDD/2 | benches/model_steering.sp |
 | fast_on_step_mv | mV | step when the fast current reaches CAP, with the reset switch opening | benches/model_steering.sp, fitted to the charge ramps |
 | end_charge_ns, end_step_mv | ns, mV | step when the fast current leaves CAP, against the charge's length | benches/model_steering.sp, fitted to the discharge ramps |
+
+The fit of the steering steps in `scripts/model_bench.py` uses a Python copy of the equations above (`AnalogModel`). `tests/test_model_equations.py` holds the two together: it runs this model in Icarus through `tests/rtl/model_equations_tb.sv` and the Python copy on the same parameter files, over charges from 4 to 8 ns, a discharge down to the sink's floor and the reset, and requires them to agree within 20 uV.
 
 The comparator simulation drives its input with a current into the capacitance on CAP, at the slopes that the corner's currents give, so that the comparator's own pull on its input is that of the whole circuit. The steps are fitted where the buffer has settled, 18 to 29.5 ns after the charge ends, so they also carry what the buffer's transient leaves behind.
 
