@@ -1,114 +1,13 @@
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
-LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
-VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
-NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
+from mustra_core import (NWELL, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4,
+                         CAPM, NSDM, PSDM, NPC, LVTN, COLUMN, layout, box, square, label, place,
+                         contacts_along, transistor, ring)  # noqa: E402
+
 RPM, POLYRES = (86, 20), (66, 13)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-
-# source and drain stripe between gates, one licon wide
-COLUMN = 0.30
-TRACK_PITCH = 0.40
-TRACK_WIDTH = 0.26
-
-layout = db.Layout()
-layout.dbu = 0.001
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(layout.layer(*layer)).insert(
-        db.Box(round(min(x0, x1) * 1000), round(min(y0, y1) * 1000), round(max(x0, x1) * 1000), round(max(y0, y1) * 1000)))
-
-
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
-
-
-def place(parent, child, x, y, mirror_x=False, mirror_y=False):
-    if mirror_x and mirror_y:
-        rotation = db.Trans.R180
-    elif mirror_x:
-        rotation = db.Trans.M90
-    elif mirror_y:
-        rotation = db.Trans.M0
-    else:
-        rotation = db.Trans.R0
-    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(rotation, round(x * 1000), round(y * 1000))))
-
-
-def contacts_along(length, pitch=0.36, margin=0.06):
-    """Centres of 0.17 um cuts along a stripe of this length."""
-    count = max(1, int((length - 2 * margin - 0.17) / pitch) + 1)
-    span = (count - 1) * pitch
-    return [length / 2 - span / 2 + index * pitch for index in range(count)]
-
-
-def transistor(name, model, width, length, columns, lvt=False):
-    """A single row of fingers, gate bar above the diffusion, every column brought out on met1 with a via below.
-    Returns the cell and its pins [(net, x, y of the via)], the gate's pin last."""
-    cell = layout.create_cell(name)
-    fingers = len(columns) - 1
-    step = COLUMN + length
-    right = fingers * step + COLUMN
-    box(cell, DIFF, 0, 0, right, width)
-    box(cell, NSDM if model == "n" else PSDM, -0.125, -0.125, right + 0.125, width + 0.125)
-    if lvt:
-        box(cell, LVTN, -0.18, -0.18 - 0.13, right + 0.18, width + 0.31)
-    pins = []
-    for index, net in enumerate(columns):
-        x = index * step + COLUMN / 2
-        for y in contacts_along(width):
-            square(cell, LICON, x, y, 0.17)
-            square(cell, MCON, x, y, 0.17)
-        box(cell, LI, x - 0.085, -0.1, x + 0.085, width + 0.1)
-        box(cell, MET1, x - 0.13, -0.5, x + 0.13, width)
-        square(cell, VIA1, x, -0.325, 0.15)
-        pins.append((net, x, -0.325))
-    centres = [COLUMN + index * step + length / 2 for index in range(fingers)]
-    for x in centres:
-        box(cell, POLY, x - length / 2, -0.13, x + length / 2, width + 0.30)
-        square(cell, LICON, x, width + 0.475, 0.17)
-        square(cell, MCON, x, width + 0.475, 0.17)
-    bar = (min(COLUMN, centres[0] - 0.165), max(right - COLUMN, centres[-1] + 0.165))
-    box(cell, POLY, bar[0], width + 0.30, bar[1], width + 0.65)
-    box(cell, NPC, bar[0] - 0.02, width + 0.29, bar[1] + 0.02, width + 0.66)
-    box(cell, LI, centres[0] - 0.165, width + 0.37, centres[-1] + 0.165, width + 0.58)
-    box(cell, MET1, -0.8, width + 0.345, centres[-1] + 0.145, width + 0.605)
-    square(cell, VIA1, -0.625, width + 0.475, 0.15)
-    pins.append(("gate", -0.625, width + 0.475))
-    return cell, pins
-
-
-def ring(cell, tap_layer, implant, x0, y0, x1, y1, stripes=()):
-    """A 0.41 um tap ring around the box, strapped on li and met1, with horizontal stripes across it."""
-    sides = [(x0 - 0.41, y0 - 0.41, x1 + 0.41, y0), (x0 - 0.41, y1, x1 + 0.41, y1 + 0.41),
-             (x0 - 0.41, y0, x0, y1), (x1, y0, x1 + 0.41, y1)]
-    sides += [(x0 - 0.41, y - 0.205, x1 + 0.41, y + 0.205) for y in stripes]
-    for sx0, sy0, sx1, sy1 in sides:
-        box(cell, tap_layer, sx0, sy0, sx1, sy1)
-        box(cell, implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
-        horizontal = sx1 - sx0 > sy1 - sy0
-        length = (sx1 - sx0) if horizontal else (sy1 - sy0)
-        for offset in contacts_along(length - 0.8, pitch=0.5):
-            x = sx0 + 0.4 + offset if horizontal else (sx0 + sx1) / 2
-            y = (sy0 + sy1) / 2 if horizontal else sy0 + 0.4 + offset
-            square(cell, LICON, x, y, 0.17)
-            square(cell, MCON, x, y, 0.17)
-        cx, cy = (sx0 + sx1) / 2, (sy0 + sy1) / 2
-        if horizontal:
-            box(cell, LI, sx0, cy - 0.165, sx1, cy + 0.165)
-            box(cell, MET1, sx0, cy - 0.165, sx1, cy + 0.165)
-        else:
-            box(cell, LI, cx - 0.165, sy0 - 0.41, cx + 0.165, sy1 + 0.41)
-            box(cell, MET1, cx - 0.165, sy0 - 0.41, cx + 0.165, sy1 + 0.41)
 
 
 class Channel:
