@@ -106,7 +106,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The transfer bowed. On transistors with the extracted core, 13 intervals from 4 to 8 ns departed from the line through their ends by up to 0.33 LSB at tt and 0.51 LSB at ff, and one of 30 mismatch samples read 1.2 LSB at tt. Two causes. DUMP dipped 92 mV when the fast current left it and was still 32 mV below CAP 4 ns into the charge, so CAP's step when the fast current returned to DUMP depended on the charge's length (-5.2 mV after 4 ns, -2.1 mV after 8 ns). The fast switch, with its gate at 0 V, was saturated at the bottom of the swing and in triode near the top, so the capacitance that the fast current charged rose from 1.270 to 1.328 pF over the swing.
      - serious
      - Both causes are mended where they arise. The buffer carries a replica of the fast current (11 units, about 62 uA at tt, cascoded) that is steered off its output to VDD while the fast current is on CAP, so its output sink keeps about 25 uA in every state and DUMP need not move when the charge starts (``doc/notes/buffer-replica-overlap.md``). The fast switches' gates are pulled down to VON instead of VSS, one nfet_01v8_lvt V_GS below a copy of VCP (about 0 V at ss, 0.23 V at tt and 0.54 V at ff), so the on switch stays saturated over the swing (``doc/notes/fast-gate-on-level.md``). In the sign-off of commit f7ce955 DUMP less CAP 4 ns into the charge is -5.2 mV at tt and -12.5 mV at ff (-31.6 and -57.1 mV before), the stretch bench's line departure is within -0.090 to +0.071 LSB at every corner (-0.28 to +0.23 LSB at ff before), and the model's INL is at most 0.13 LSB (0.45 LSB at ff before). All 30 mismatch samples of ``make mismatch`` meet 1 LSB (0.4 to 0.8 LSB). The goal of 0.1 LSB is missed at the crossed corner of fast devices at 1.62 V and 85 C (-0.146 to +0.116 LSB).
-     - Stretch bench in ``signoff/mustra.toml`` at every corner (``line_above``, ``line_below``, printed as stretch rows), the density bench's INL (``inl_goal``, a stretch row at 0.2 LSB), ``make mismatch`` (``doc/mismatch.md``) and ``make crossed`` (``doc/crossed-corners.md``).
+     - Stretch bench in ``signoff/mustra.toml`` at every corner (project rows ``line_above`` and ``line_below`` at 0.1 LSB), the density bench's INL (project row ``inl_straight`` at 0.2 LSB), ``make mismatch`` (``doc/mismatch.md``) and ``make crossed`` (``doc/crossed-corners.md``).
    * - DR19
      - CI time. Under the DNL fault the model bench reran its 400 s transistor conversion at every corner, and the step added a trim search and two extracted amplifiers with no budget.
      - serious
@@ -125,8 +125,8 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - DR22
      - The line departure was to be judged in the core's configuration, which simulates the buffer's schematic, while half of the bow came from the buffer's recovery.
      - serious
-     - The stretch bench also runs in ``signoff/mustra.toml``, where the core, the buffer and the comparator are simulated from their extractions and ss_lowcap is a corner, and its line departure is printed there.
-     - Stretch rows ``line_above`` and ``line_below`` in ``signoff/mustra.toml``.
+     - The stretch bench also runs in ``signoff/mustra.toml``, where the core, the buffer and the comparator are simulated from their extractions and ss_lowcap is a corner, and its line departure is held there to 0.1 LSB.
+     - Project rows ``line_above`` and ``line_below`` in ``signoff/mustra.toml``.
    * - DR23
      - The Miller-cap and comparator-tail faults patched the blocks' schematics, which no longer simulate once the blocks are drawn, so the faults tested nothing.
      - serious

@@ -50,11 +50,11 @@ The figures were printed by the whole sign-off of commit f7ce955, `signoff run` 
 | discharge cycles before that abort | 3 | 3 | 3 | 3 | 3 | extracted | | held |
 | READY rise after that abort | 60 ns | 28 ns | 28 ns | 28 ns | 28 ns | extracted | | held |
 | \|DNL\|, code density of 20,000 hits | 0.5 LSB | 0.07 LSB | 0.09 LSB | 0.07 LSB | 0.06 LSB | model | after | density |
-| \|INL\| (stretch) | 1 LSB | 0.10 LSB | 0.11 LSB | 0.13 LSB | 0.09 LSB | model | after | density |
+| \|INL\| (stretch) | 1 LSB, and 0.2 LSB (own row) | 0.10 LSB | 0.11 LSB | 0.13 LSB | 0.09 LSB | model | after | density |
 | model against transistors, calibrated codes | 1 LSB | 0 LSB | 1 LSB | 0.81 LSB | 0.78 LSB | model, extracted | after | model |
 | the same from the trip times | | 0.04 LSB | 0.06 LSB | 0.05 LSB | 0.03 LSB | model, extracted | after | model |
 | start-up after a 1 us supply ramp | 20 us | 12.8 us | 12.7 us | 12.9 us | 12.7 us | extracted | | startup |
-| discharge time off a straight line through six charges (goal, stretch row) | 0.1 LSB | -0.053 to +0.044 LSB | -0.037 to +0.031 LSB | -0.090 to +0.071 LSB | -0.053 to +0.039 LSB | extracted | before | stretch |
+| discharge time off a straight line through six charges | 0.1 LSB | -0.053 to +0.044 LSB | -0.037 to +0.031 LSB | -0.090 to +0.071 LSB | -0.053 to +0.039 LSB | extracted | before | stretch |
 | trimmed stretch's distance from 32 | 0.25 % | 0.05 %, samples 0.02 to 0.23 % | 0.18 % | 0.04 % | 0.01 % | extracted | | trim |
 | chosen trim code | 1 to 30 | 12, samples 11 to 14 | 16 | 9 | 16 | extracted | | trim |
 | stretch at TRIM = 16, simulated | | 32.51 | 32.06 | 32.85 | 32.00 | extracted | | trim |
@@ -65,7 +65,7 @@ The figures were printed by the whole sign-off of commit f7ce955, `signoff run` 
 | hold slack, the same | 0 ns | 0.213 ns | | | | routed logic | | flow |
 | detailed-route violations | 0 | 0 | | | | routed logic | | flow |
 
-The held rows, the start-up row, the line rows and the trim rows are the project's own. The held rows hold the discharge abort on transistors, with the comparator input held 50 mV below VSTART, so that it never reports CAP above VSTART. The line rows are stretch rows: they are printed and gate nothing until they are made project rows.
+The held rows, the start-up row, the line rows, the model's INL held to 0.2 LSB and the trim rows are the project's own. The held rows hold the discharge abort on transistors, with the comparator input held 50 mV below VSTART, so that it never reports CAP above VSTART. The line rows and the INL row were printed as goals until every corner met them, and now gate the sign-off like the others.
 
 The drawn blocks, each of which has no error in the kit's KLayout DRC deck or in Magic's full rules and matches its schematic in LVS (density and antenna rules are not run):
 

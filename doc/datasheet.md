@@ -60,11 +60,11 @@ Every figure is tagged with the netlist it comes from (model, schematic or extra
 | calibrated code error, intervals 4.8 to 7.2 ns | 1 LSB at tt, 2 LSB | 0.4 LSB | 0.8 LSB | 0.6 LSB | 0.4 LSB | extracted | after |
 | the same, 5 mismatch samples | 1 LSB | 0.4 LSB in every sample | | | | extracted | after |
 | fast-to-slow current ratio, sigma / mean, 30 mismatch samples | 1.2 % | 0.59 % | | | | extracted | before |
-| discharge time off a straight line through six charges from 4 to 8 ns | | -0.053 to +0.044 LSB | -0.037 to +0.031 LSB | -0.090 to +0.071 LSB | -0.053 to +0.039 LSB | extracted | before |
+| discharge time off a straight line through six charges from 4 to 8 ns | 0.1 LSB (own row) | -0.053 to +0.044 LSB | -0.037 to +0.031 LSB | -0.090 to +0.071 LSB | -0.053 to +0.039 LSB | extracted | before |
 | MIN, MAX from code density, 20,000 hits | | 37.82, 70.31 | 37.39, 69.47 | 38.27, 71.03 | 37.29, 69.21 | model | before |
 | LSB from code density | | 123.1 ps | 124.7 ps | 122.1 ps | 125.3 ps | model | after |
 | \|DNL\| | 0.5 LSB | 0.07 LSB | 0.09 LSB | 0.07 LSB | 0.06 LSB | model | after |
-| \|INL\| (stretch) | 1 LSB | 0.10 LSB | 0.11 LSB | 0.13 LSB | 0.09 LSB | model | after |
+| \|INL\| (stretch) | 1 LSB, and 0.2 LSB (own row) | 0.10 LSB | 0.11 LSB | 0.13 LSB | 0.09 LSB | model | after |
 | model against transistors, worst calibrated code difference | 1 LSB | 0 LSB | 1 LSB | 0.81 LSB | 0.78 LSB | model, extracted | after |
 | the same from the trip times, as fractions of a code | | 0.04 LSB | 0.06 LSB | 0.05 LSB | 0.03 LSB | model, extracted | after |
 | dead time, HIT to READY, 8 ns charge | 340 ns | 308 ns | 304 ns | 312 ns | 300 ns | extracted | |
