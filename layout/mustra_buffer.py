@@ -5,31 +5,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from mustra_core import (NWELL, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4,
                          CAPM, NSDM, PSDM, NPC, LVTN, COLUMN, layout, box, square, label, place,
-                         contacts_along, transistor, ring)  # noqa: E402
+                         contacts_along, transistor, ring, Channel as CoreChannel)  # noqa: E402
 
 RPM, POLYRES = (86, 20), (66, 13)
 
 
-class Channel:
-    """Horizontal met3 trunks, one a net; every pin comes in on a met2 stub."""
-
-    def __init__(self, top, nets, y0):
-        self.top, self.nets, self.y0 = top, nets, y0
-        self.reach = {net: [] for net in nets}
-        self.stubs = []
-
-    def y_of(self, net):
-        return self.y0 + 0.4 + self.nets.index(net) * 0.8
-
-    def connect(self, net, x, y):
-        """A met2 stub from a via1 at (x, y) to the trunk."""
-        trunk = self.y_of(net)
-        top, bottom = (y + 0.16, trunk - 0.185) if y > trunk else (trunk + 0.185, y - 0.16)
-        box(self.top, MET2, x - 0.13, bottom, x + 0.13, top)
-        box(self.top, MET2, x - 0.15, trunk - 0.185, x + 0.15, trunk + 0.185)
-        square(self.top, VIA2, x, trunk, 0.2)
-        self.reach[net].append(x)
-        self.stubs.append((net, x, min(top, bottom), max(top, bottom)))
+class Channel(CoreChannel):
+    """The core's trunks, with a look-ahead for the placement of each column."""
 
     def fits(self, pins):
         """Whether stubs from these (net, x, y) pins would keep clear of the stubs already placed."""
@@ -41,18 +23,6 @@ class Channel:
                 if near and oy0 < y1 + 0.15 and y0 < oy1 + 0.15:
                     return False
         return True
-
-    def draw(self, extend=None):
-        extend = extend or {}
-        for net in self.nets:
-            xs = self.reach[net] + extend.get(net, [])
-            y = self.y_of(net)
-            box(self.top, MET3, min(xs) - 0.5, y - 0.2, max(xs) + 0.5, y + 0.2)
-            label(self.top, MET3, net, min(xs) - 0.3, y)
-        for index, (net, x, y0, y1) in enumerate(self.stubs):
-            for other, ox, oy0, oy1 in self.stubs[index + 1:]:
-                if other != net and abs(ox - x) < 0.44 and oy0 < y1 + 0.15 and y0 < oy1 + 0.15:
-                    raise SystemExit(f"met2 stubs of {net} and {other} collide at x = {x:.2f}")
 
 
 def resistor(cell, x, y, body):
