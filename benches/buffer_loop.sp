@@ -49,7 +49,7 @@ rtrim0 trim_low trim0 500
 
 xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
-xbuffer vdd 0 cap dump fb ibuf fcap_b fdump_b mustra_buffer
+xbuffer vdd 0 cap dump fb ibuf fdump_b mustra_buffer
 cibuf ibuf 0 20f
 xcomparator vdd 0 cap vstart comp icmp mustra_comparator
 ccomp comp 0 5f

@@ -51,7 +51,7 @@ xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim
 
 * buffer on its own input, so that ibuf sees its real load
 vbufin bufin 0 0.55
-xbuffer vdd 0 bufin bufout bufout ibuf fcap_b fdump_b mustra_buffer
+xbuffer vdd 0 bufin bufout bufout ibuf fdump_b mustra_buffer
 cbufout bufout 0 150f
 
 * comparator 10 mV above vstart, in the state that the discharge ends

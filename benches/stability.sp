@@ -69,7 +69,7 @@ rtrim0 trim_low trim0 500
 * core with its bias and the buffer
 xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
-xbuffer vdd_buf 0 cap dump fb ibuf fcap_b fdump_b mustra_buffer
+xbuffer vdd_buf 0 cap dump fb ibuf fdump_b mustra_buffer
 cibuf ibuf 0 20f
 cicmp icmp 0 20f
 

@@ -1,4 +1,4 @@
-.subckt mustra_buffer VDD VSS IN OUT FB IBIAS FCAP_B FDUMP_B
+.subckt mustra_buffer VDD VSS IN OUT FB IBIAS FDUMP_B
 
 * bias mirror
 * lvt diode keeps the ibias pin at 0.66 V or more, clear of the bias sink's knee

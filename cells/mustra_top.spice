@@ -2,7 +2,7 @@
 
 xbias VDD VSS IREF VGN VCN VCP IBUF ICMP VON mustra_bias
 xcore VDD VSS VGN VCN VCP CAP DUMP VSTART FCAP_B FDUMP_B SCAP SDUMP RST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 mustra_core
-xbuffer VDD VSS CAP DUMP DUMP IBUF FCAP_B FDUMP_B mustra_buffer
+xbuffer VDD VSS CAP DUMP DUMP IBUF FDUMP_B mustra_buffer
 xcomparator VDD VSS CAP VSTART COMP ICMP mustra_comparator
 xdrive VDD VSS CHG DIS RSTC_B FCAP_B FDUMP_B SCAP SDUMP RST VON mustra_drive
 

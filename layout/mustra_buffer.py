@@ -66,7 +66,7 @@ def main(path):
     top = layout.create_cell("mustra_buffer")
 
     # channel order: the miller plate's nets at the top, the feed-forward plate's at the bottom
-    nets = ["IN", "D", "VSS", "SINK", "STEER", "CASCODE", "REPLICA", "DUMP_ON", "FDUMP_B", "FCAP_B", "X", "Z",
+    nets = ["IN", "D", "VSS", "SINK", "STEER", "CASCODE", "REPLICA", "DUMP_ON", "FDUMP_B", "X", "Z",
             "TAIL", "FB", "IBIAS", "VDD", "OUT"]
     channel_y = 10.0
     channel = Channel(top, nets, channel_y)
@@ -156,8 +156,7 @@ def main(path):
         square(top, VIA3, plate_x - 0.8, feed_y, 0.2)
         box(top, MET4, plate_x - 1.1, feed_y - 0.5, cx + 0.5, feed_y + 0.5)
         box(top, MET4, cx - 0.5, min(feed_y, cy) - 0.5, cx + 0.5, max(feed_y, cy) + 0.5)
-    channel.draw(extend={"OUT": [plate_x + 1.0], "IN": [plate_x + 1.0], "Z": [plate_x - 1.0], "D": [plate_x - 1.0],
-                         "FCAP_B": [2.0, 4.0]})
+    channel.draw(extend={"OUT": [plate_x + 1.0], "IN": [plate_x + 1.0], "Z": [plate_x - 1.0], "D": [plate_x - 1.0]})
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
