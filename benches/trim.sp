@@ -58,7 +58,7 @@ rrstc rstc_source rstc_b 50
 * core with its bias, buffer, drive and comparator
 xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
-xbuffer vdd 0 cap dump dump ibuf fcap_b fdump_b mustra_buffer
+xbuffer vdd 0 cap dump dump ibuf fdump_b mustra_buffer
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst von mustra_drive
 xcomparator vdd 0 cap vstart comp icmp mustra_comparator
 ccomp comp 0 5f
@@ -99,9 +99,26 @@ alter @rhold[resistance] = 1e12
 alter vchg_table dc = 0
 alter vrstc_table dc = 0
 let chosen = 16
-* the second pair is left out when the nominal code is already the nearest
-foreach pass 1 2
+* the second pair is left out when the nominal code is already the nearest, the third unless
+* the confirmed stretch lies more than 0.2 % from 32, when it tries the code on the other side
+foreach pass 1 2 3
+  let pair_runs = 0
   if $pass eq 1 or chosen ne 16
+    let pair_runs = 1
+  end
+  if $pass eq 3
+    let pair_runs = 0
+    let confirmed = $stretch_value
+    let neighbour = chosen + 1
+    if confirmed gt 32
+      let neighbour = chosen - 1
+    end
+    if $failure_count eq 0 and abs(confirmed/32 - 1) gt 0.002 and neighbour ge 0 and neighbour le 31
+      let chosen = neighbour
+      let pair_runs = 1
+    end
+  end
+  if pair_runs eq 1
     let level4 = vdd_value*floor(chosen/16)
     let level3 = vdd_value*(floor(chosen/8) - 2*floor(chosen/16))
     let level2 = vdd_value*(floor(chosen/4) - 2*floor(chosen/8))
@@ -145,7 +162,9 @@ foreach pass 1 2
     set failure_count = "$&failures"
   end
   setplot $scratch
-  echo "stretch $code_value $stretch_value failures $failure_count"
+  if $pass ne 3 or pair_runs eq 1
+    echo "stretch $code_value $stretch_value failures $failure_count"
+  end
   if $pass eq 1
     let nominal = $stretch_value
     let best = 1e9

@@ -1,5 +1,6 @@
-"""The trim bench: the fast current over the 32 trim codes, the stretch at the nominal code, and
-the stretch at the code whose prediction lies nearest the nominal ratio."""
+"""The trim bench: the fast current over the 32 trim codes, the stretch at the nominal code, the
+stretch at the code whose prediction lies nearest the nominal ratio, and where that one lies more
+than NEIGHBOUR_PCT from the target, the stretch at the code on the other side."""
 
 import os
 import re
@@ -16,13 +17,14 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES = 32
 NOMINAL_CODE = 16
 TARGET = 32.0
+NEIGHBOUR_PCT = 0.2
 
 TABLE_LINE = re.compile(r"^table\s+(\S+)\s+(\S+)\s*$")
 STRETCH_LINE = re.compile(r"^stretch\s+(\S+)\s+(\S+)\s+failures\s+(\S+)\s*$")
 
 
 def read_log(text):
-    """The current table and the two transient pairs that the deck echoes."""
+    """The current table and the two or three transient pairs that the deck echoes."""
     table = {}
     pairs = []
     for line in text.splitlines():
@@ -48,8 +50,8 @@ def read_log(text):
                 raise MeasurementError(f"unreadable line {line!r}") from None
     if sorted(table) != list(range(CODES)):
         raise MeasurementError(f"the table has codes {sorted(table)}, all {CODES} are needed")
-    if len(pairs) != 2:
-        raise MeasurementError(f"{len(pairs)} transient pairs, two are needed")
+    if len(pairs) not in (2, 3):
+        raise MeasurementError(f"{len(pairs)} transient pairs, two or three are needed")
     for code, stretch, failures in pairs:
         if failures:
             raise MeasurementError(f"{failures} failed measures in the pair at code {code}")
@@ -73,6 +75,15 @@ def nearest_code(stretches):
     return int(np.argmin(errors))
 
 
+def neighbour_code(code, stretch):
+    """The code on the other side of the target, where the confirmed stretch lies more than
+    NEIGHBOUR_PCT from it and that code exists; otherwise None."""
+    if abs(stretch / TARGET - 1) * 100 <= NEIGHBOUR_PCT:
+        return None
+    other = code - 1 if stretch > TARGET else code + 1
+    return other if 0 <= other < CODES else None
+
+
 def monotonic_faults(table):
     """Codes whose fast current does not exceed the previous code's."""
     return int(np.count_nonzero(np.diff(table) <= 0))
@@ -80,11 +91,22 @@ def monotonic_faults(table):
 
 def figures(table, pairs):
     nominal_code, nominal_stretch, _ = pairs[0]
-    chosen, stretch, _ = pairs[1]
+    confirmed, confirmed_stretch, _ = pairs[1]
     stretches = predicted(table, nominal_stretch)
     expected = nearest_code(stretches)
-    if chosen != expected:
-        raise MeasurementError(f"the deck chose code {chosen}, the table gives {expected}")
+    if confirmed != expected:
+        raise MeasurementError(f"the deck chose code {confirmed}, the table gives {expected}")
+
+    # the nearer of the confirmed code and its neighbour, the confirmed one on a tie
+    neighbour = neighbour_code(confirmed, confirmed_stretch)
+    tried = [pair[0] for pair in pairs[2:]]
+    if tried != ([] if neighbour is None else [neighbour]):
+        raise MeasurementError(f"the deck tried codes {tried} after code {confirmed} at stretch "
+                               f"{confirmed_stretch:g}, expected {[] if neighbour is None else [neighbour]}")
+    chosen, stretch = confirmed, confirmed_stretch
+    for code, other, _ in pairs[2:]:
+        if abs(other - TARGET) < abs(stretch - TARGET):
+            chosen, stretch = code, other
     residual = (stretch / TARGET - 1) * 100
     steps = np.diff(table) / table[NOMINAL_CODE] * 100
     return {
@@ -93,6 +115,9 @@ def figures(table, pairs):
         "trim_residual_pct": abs(residual),
         "trim_residual_signed_pct": residual,
         "trim_prediction_error_pct": (stretch / stretches[chosen] - 1) * 100,
+        "trim_confirmed_code": confirmed,
+        "trim_confirmed_residual_pct": abs(confirmed_stretch / TARGET - 1) * 100,
+        "trim_pairs": len(pairs),
         "stretch_code16": nominal_stretch,
         "stretch_code0": stretches[0],
         "stretch_code31": stretches[-1],

@@ -62,7 +62,43 @@ def test_a_code_that_the_deck_did_not_pick_fails():
         trim.figures(table, pairs)
 
 
-@pytest.mark.parametrize("change", ["missing_code", "twice", "garbled", "one_pair", "failed_measure",
+@pytest.mark.parametrize("confirmed, neighbour, code, stretch", [
+    ((13, 32.08), (12, 31.99), 12, 31.99),
+    ((13, 31.92), (14, 32.01), 14, 32.01),
+    ((13, 32.08), (12, 31.90), 13, 32.08),
+    ((13, 31.92), (14, 32.09), 13, 31.92),
+])
+def test_the_nearer_of_the_confirmed_code_and_its_neighbour(confirmed, neighbour, code, stretch):
+    # 32.37 at 16 predicts code 13; 0.25 % off 32 is past 0.2 %, so the other side is tried
+    text = log_text(table_of(straight_units()), [(16, 32.37, 0), (*confirmed, 0), (*neighbour, 0)])
+    table, pairs = trim.read_log(text)
+    result = trim.figures(table, pairs)
+    assert result["trim_code"] == code
+    assert result["trim_stretch"] == pytest.approx(stretch)
+    assert result["trim_confirmed_code"] == 13
+    assert result["trim_confirmed_residual_pct"] == pytest.approx(0.25)
+    assert result["trim_pairs"] == 3
+
+
+@pytest.mark.parametrize("code, stretch, neighbour", [
+    (13, 32.08, 12), (13, 31.92, 14), (13, 32.06, None), (13, 31.94, None), (31, 31.9, None), (0, 32.1, None),
+])
+def test_the_neighbour_lies_on_the_other_side(code, stretch, neighbour):
+    assert trim.neighbour_code(code, stretch) == neighbour
+
+
+@pytest.mark.parametrize("pairs", [
+    [(16, 32.37, 0), (13, 32.08, 0)],
+    [(16, 32.37, 0), (13, 32.08, 0), (14, 32.2, 0)],
+    [(16, 32.37, 0), (13, 31.995, 0), (12, 31.9, 0)],
+])
+def test_a_neighbour_missing_misplaced_or_unasked_fails(pairs):
+    table, read = trim.read_log(log_text(table_of(straight_units()), pairs))
+    with pytest.raises(MeasurementError):
+        trim.figures(table, read)
+
+
+@pytest.mark.parametrize("change", ["missing_code", "twice", "garbled", "one_pair", "four_pairs", "failed_measure",
                                     "not_nominal_first", "not_a_stretch"])
 def test_a_bad_log_fails(change):
     currents = table_of(straight_units())
@@ -76,6 +112,8 @@ def test_a_bad_log_fails(change):
         text = text.replace(f"table 7 {currents[7]:.9e}", "table 7 4.88e-05uA")
     elif change == "one_pair":
         text = log_text(currents, pairs[:1])
+    elif change == "four_pairs":
+        text = log_text(currents, pairs + [(12, 31.9, 0), (14, 32.1, 0)])
     elif change == "failed_measure":
         text = log_text(currents, [(16, 32.37, 0), (13, 31.995, 1)])
     elif change == "not_nominal_first":
