@@ -84,8 +84,11 @@ convert: setup rtl gds
 clean:
 	rm -rf build
 
+# CROSSED_BENCHES="comparator" runs those benches only; the others keep their last record
+CROSSED_BENCHES ?=
+
 crossed: rtl gds
-	$(PYTHON) scripts/crossed.py configure
+	$(PYTHON) scripts/crossed.py configure $(CROSSED_BENCHES)
 	xargs -P 3 -L 1 $(PYTHON) scripts/crossed.py run < build/crossed/runs.txt
 	$(PYTHON) scripts/crossed.py table
 

@@ -15,6 +15,8 @@ LIMITS = "signoff/mustra.limits.toml"
 WORK = "build/crossed"
 SCRATCH = f"{WORK}/crossed.toml"
 LOGS = f"{WORK}/logs"
+# drawn blocks whose own configuration holds a bench that the whole circuit's lacks
+BLOCK_CONFIGS = ["signoff/mustra_comparator.toml"]
 RECORD = "doc/crossed-corners.md"
 
 # ss_lowcap is already a corner of the configuration
@@ -93,16 +95,43 @@ def load(path):
         return tomllib.load(handle)
 
 
+def with_includes(path):
+    """The configuration and every file that it includes, each loaded."""
+    loaded = load(path)
+    included = loaded.get("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        yield from with_includes(other)
+    yield loaded
+
+
+def bench_config(bench):
+    """The configuration that holds the bench, the whole circuit's first."""
+    for path in [CONFIG] + BLOCK_CONFIGS:
+        if any(entry["name"] == bench for entry in load(path).get("bench", [])):
+            return path
+    return None
+
+
+def scratch(config):
+    name = os.path.splitext(os.path.basename(config))[0]
+    return SCRATCH if config == CONFIG else f"{WORK}/crossed_{name}.toml"
+
+
 def configured_benches():
-    names = {bench["name"] for bench in load(CONFIG).get("bench", [])}
-    return [name for name in BENCHES if name in names]
+    return [name for name in BENCHES if bench_config(name)]
 
 
-def corner_settings():
+def corner_settings(config=CONFIG):
     settings = {}
-    for path in (LIMITS, CONFIG):
-        for corner in load(path).get("corner", []):
+    for loaded in with_includes(config):
+        for corner in loaded.get("corner", []):
             settings[corner["name"]] = corner
+    return settings
+
+
+def crossed_settings():
+    """Every case's corner: those of the whole circuit's configuration, and the crossings."""
+    settings = corner_settings()
     for name, _, added in CASES:
         if added:
             settings[name] = dict(added, name=name)
@@ -117,8 +146,9 @@ def run_folder(corner, bench):
     return f"build/signoff/{run_name(corner, bench)}"
 
 
-def command(corner, bench):
-    return ["signoff", "sim", SCRATCH, bench, "--corner", corner, "--samples", "0",
+def command(corner, bench, config=None):
+    path = scratch(config or bench_config(bench))
+    return ["signoff", "sim", path, bench, "--corner", corner, "--samples", "0",
             "--out", run_folder(corner, bench)]
 
 
@@ -133,25 +163,40 @@ def design_state():
     return f"commit {head}"
 
 
-def configure(_arguments):
-    lines = [f'include = "{CONFIG}"', ""]
-    for name, _, added in CASES:
-        if not added:
+def scratch_text(config):
+    """A configuration that includes config and adds each case's corner that it lacks."""
+    lines = [f'include = "{config}"', ""]
+    present = corner_settings(config)
+    settings = crossed_settings()
+    for name, _, _ in CASES:
+        if name in present:
             continue
         lines.append("[[corner]]")
         lines.append(f'name = "{name}"')
         for key in ("process", "vdd", "temp", "res", "cap"):
-            value = added[key]
+            value = settings[name][key]
             lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
         lines.append("")
+    return "\n".join(lines)
+
+
+def configure(arguments):
+    benches = configured_benches()
+    if arguments.benches:
+        unknown = sorted(set(arguments.benches) - set(benches))
+        if unknown:
+            sys.exit(f"crossed: no configuration holds {', '.join(unknown)}")
+        benches = [bench for bench in benches if bench in arguments.benches]
     os.makedirs(os.path.join(ROOT, LOGS), exist_ok=True)
     for stale in os.listdir(os.path.join(ROOT, LOGS)):
-        os.remove(os.path.join(ROOT, LOGS, stale))
-    with open(os.path.join(ROOT, SCRATCH), "w") as handle:
-        handle.write("\n".join(lines))
-    subprocess.run(["signoff", "validate", SCRATCH], cwd=ROOT, check=True)
+        if stale.split(".")[0].rsplit("_", 1)[-1] in benches:
+            os.remove(os.path.join(ROOT, LOGS, stale))
+    for config in sorted({bench_config(bench) for bench in benches}):
+        with open(os.path.join(ROOT, scratch(config)), "w") as handle:
+            handle.write(scratch_text(config))
+        subprocess.run(["signoff", "validate", scratch(config)], cwd=ROOT, check=True)
     with open(os.path.join(ROOT, WORK, "runs.txt"), "w") as handle:
-        for bench in configured_benches():
+        for bench in benches:
             for name, _, _ in CASES:
                 handle.write(f"{name} {bench}\n")
 
@@ -234,7 +279,7 @@ def read_status(corner, bench):
 
 
 def bench_rows(bench):
-    return [spec for path in (LIMITS, CONFIG) for spec in load(path).get("spec", [])
+    return [spec for loaded in with_includes(bench_config(bench)) for spec in loaded.get("spec", [])
             if spec["figure"].split(".")[0] == bench]
 
 
@@ -300,15 +345,55 @@ def void(corner, bench, status):
     return not states or any(state.startswith("not measured") for state in states)
 
 
+def previous_record(text):
+    """What a record says of each bench: its section, its runs' design states, its CPU span and
+    its failed runs, so that a bench not run again keeps them."""
+    record = {"sections": {}, "states": {}, "cpu": {}, "failures": {}}
+    heading = None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            heading = line[3:].strip()
+            if heading not in ("Corners", "Runs"):
+                record["sections"][heading] = []
+        if heading in record["sections"]:
+            record["sections"][heading].append(line)
+        elif line.startswith("Design state of these runs: "):
+            state = line.removeprefix("Design state of these runs: ").rstrip(".")
+            record["states"]["*"] = state
+        elif heading is None and line.startswith("- ") and ": " in line:
+            state, runs = line[2:].rsplit(": ", 1)
+            for run in runs.split(", "):
+                record["states"][run] = state
+        elif heading == "Runs" and re.match(r"^\| \w+ \| [^|]+ \|$", line):
+            bench, span = [part.strip() for part in line.strip("|").split("|")]
+            if bench != "bench" and not span.startswith("---"):
+                record["cpu"][bench] = span
+        elif heading == "Runs" and line.startswith("- "):
+            run = line[2:].split(":", 1)[0]
+            record["failures"].setdefault(run.split()[-1], []).append(line[2:])
+    for bench, lines in record["sections"].items():
+        while lines and not lines[-1].strip():
+            lines.pop()
+    return record
+
+
 def table(_arguments):
-    settings = corner_settings()
+    settings = crossed_settings()
     with open(os.path.join(ROOT, WORK, "runs.txt")) as handle:
         runs = [line.split()[1] for line in handle if line.strip()]
-    benches = [bench for bench in BENCHES if bench in runs]
+    path = os.path.join(ROOT, RECORD)
+    previous = previous_record(open(path).read()) if os.path.exists(path) else previous_record("")
+    kept = [bench for bench in BENCHES if bench not in runs and bench in previous["sections"]]
+    benches = [bench for bench in BENCHES if bench in runs or bench in kept]
     states = {}
     for name, _, _ in CASES:
         for bench in benches:
-            states.setdefault(read_state(name, bench), []).append(f"{name} {bench}")
+            run = f"{name} {bench}"
+            if bench in kept:
+                state = previous["states"].get(run, previous["states"].get("*", "missing"))
+            else:
+                state = read_state(name, bench)
+            states.setdefault(state, []).append(run)
 
     out = ["# Crossed corners", ""]
     out.append("This record is generated by `make crossed` (scripts/crossed.py) from the run "
@@ -324,8 +409,12 @@ def table(_arguments):
     out.append(
         "`make crossed` writes a scratch configuration, build/crossed/crossed.toml, that includes "
         "signoff/mustra.toml and adds the corners other than ss_lowcap, because `--at` moves only "
-        "the supply, the temperature and parameters, and res and cap are corner keys. It then runs "
-        "every corner and bench three at a time and writes this record from the run folders.")
+        "the supply, the temperature and parameters, and res and cap are corner keys. The "
+        "comparator's bench lives in signoff/mustra_comparator.toml, which gets a scratch "
+        "configuration of its own with every corner below. It then runs every corner and bench "
+        "three at a time and writes this record from the run folders. `make crossed "
+        "CROSSED_BENCHES=\"comparator\"` runs some benches only, and the others keep their "
+        "sections from the last record.")
     out.append("")
     if len(states) == 1:
         out.append(f"Design state of these runs: {next(iter(states))}.")
@@ -348,6 +437,11 @@ def table(_arguments):
     failures = []
     cpu = {}
     for bench in benches:
+        if bench in kept:
+            out.extend(previous["sections"][bench])
+            out.append("")
+            failures.extend(previous["failures"].get(bench, []))
+            continue
         columns = list(COLUMNS[bench])
         results = {name: (read_figures(run_folder(name, bench), bench, name),
                           read_status(name, bench)) for name, _, _ in CASES}
@@ -389,17 +483,18 @@ def table(_arguments):
     out.append("## Runs")
     out.append("")
     out.append("Each run was started from the project's root as follows, with BENCH one of "
-               f"{', '.join(benches)} and CORNER one of the corners above.")
+               f"{', '.join(benches)}, CORNER one of the corners above and SCRATCH the scratch "
+               "configuration that includes the bench's configuration.")
     out.append("")
     out.append("```")
-    out.append(" ".join(command("CORNER", "BENCH")))
+    out.append(" ".join(command("CORNER", "BENCH", CONFIG)).replace(SCRATCH, "SCRATCH"))
     out.append("```")
     out.append("")
     out.append("| bench | CPU time of one run (s) |")
     out.append("|---|---|")
     for bench in benches:
         times = cpu.get(bench)
-        span = f"{min(times):.0f} to {max(times):.0f}" if times else "missing"
+        span = f"{min(times):.0f} to {max(times):.0f}" if times else previous["cpu"].get(bench, "missing")
         out.append(f"| {bench} | {span} |")
     out.append("")
     if failures:
@@ -411,17 +506,20 @@ def table(_arguments):
         out.append("Every run finished and met every row that its bench feeds at its corner.")
     out.append("")
 
-    with open(os.path.join(ROOT, RECORD), "w") as handle:
+    with open(path, "w") as handle:
         handle.write("\n".join(out))
-    for line in failures:
+    fresh = [line for line in failures if line.split(":", 1)[0].split()[-1] not in kept]
+    for line in fresh:
         print(f"crossed: {line}", file=sys.stderr)
-    return 1 if failures else 0
+    return 1 if fresh else 0
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     steps = parser.add_subparsers(dest="step", required=True)
-    steps.add_parser("configure").set_defaults(action=configure)
+    setup = steps.add_parser("configure")
+    setup.add_argument("benches", nargs="*", help="benches to run, all when none is named")
+    setup.set_defaults(action=configure)
     one = steps.add_parser("run")
     one.add_argument("corner")
     one.add_argument("bench")

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from crossed import number, read_figures
+from crossed import number, previous_record, read_figures
 from mismatch import failed_samples
 
 
@@ -54,3 +54,60 @@ def test_failed_samples_in_either_order(errors, failed):
 def test_short_or_empty_sample_fails():
     samples = {1: {"good_conversions": 5, "cal_error_lsb": 0.4}, 2: {}, 3: {"good_conversions": 6}}
     assert failed_samples(samples, 1) == [1, 2, 3]
+
+
+RECORD = """# Crossed corners
+
+The design changed while these runs were made, so their design states differ:
+
+- commit 548127b: ss_lowcap conv, ff_hot_1v62 conv
+- commit 4683b41: ss_lowcap noise, ff_hot_1v62 noise
+
+## Corners
+
+| case | corner | process | supply (V) | temperature (C) | res | cap |
+|---|---|---|---|---|---|---|
+
+## conv
+
+| case | good | rows |
+|---|---|---|
+| fast and hot at 1.62 V (ff_hot_1v62) | 5 | function missed |
+
+## noise
+
+| case | jitter (ps) | rows |
+|---|---|---|
+
+## Runs
+
+| bench | CPU time of one run (s) |
+|---|---|
+| conv | 220 to 278 |
+| noise | 9 to 10 |
+
+- ff_hot_1v62 conv: function missed
+"""
+
+
+def test_a_previous_record_is_read_by_bench():
+    record = previous_record(RECORD)
+    assert list(record["sections"]) == ["conv", "noise"]
+    assert record["sections"]["conv"][0] == "## conv"
+    assert record["sections"]["conv"][-1].startswith("| fast and hot")
+    assert record["states"]["ff_hot_1v62 conv"] == "commit 548127b"
+    assert record["states"]["ss_lowcap noise"] == "commit 4683b41"
+    assert record["cpu"] == {"conv": "220 to 278", "noise": "9 to 10"}
+    assert record["failures"] == {"conv": ["ff_hot_1v62 conv: function missed"]}
+
+
+def test_one_design_state_for_every_run():
+    record = previous_record("# Crossed corners\n\nDesign state of these runs: commit 371b98d.\n")
+    assert record["states"] == {"*": "commit 371b98d"}
+    assert record["sections"] == {}
+
+
+def test_an_empty_or_garbled_record_keeps_nothing():
+    for text in ("", "garbled\n| x |\n- no colon here\n"):
+        record = previous_record(text)
+        assert record == {"sections": {}, "states": {}, "cpu": {}, "failures": {}}
