@@ -3,9 +3,12 @@ Mustra buffer loop gain with the core on its output
 .include ../cells/mustra_bias.spice
 .include ../cells/mustra_comparator.spice
 
-* supplies and references
+* supplies and references, the buffer on its own supply and its bias pin through a probe
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.2
+vbuffer vdd_buffer 0 {vdd}
+rbuffer vdd_buffer vdd_buf 0.2
+vibuf ibuf ibuf_pin 0
 iref vdd iref 1.5625u
 riref vdd iref 1G
 ciref iref 0 1p
@@ -17,6 +20,7 @@ cstart vstart 0 10p
 vfcap fcap_level 0 dc {vdd}
 rfcap fcap_source fcap_b 500
 vfdump fdump_level 0 dc 0
+vfdump_on fdump_on_level 0 dc 1
 rfdump fdump_source fdump_b 500
 vscap scap_source 0 dc 0
 rscap scap_source scap 500
@@ -27,7 +31,7 @@ rrst rst_source rst 500
 
 * the fast gates are low at the bias's on-level, as the drive pulls them
 bfcap fcap_source 0 v=v(von)+v(fcap_level)*(1-v(von)/{vdd})
-bfdump fdump_source 0 v=v(von)+v(fdump_level)*(1-v(von)/{vdd})
+bfdump fdump_source 0 v=v(von)*v(fdump_on_level)+v(fdump_level)*(1-v(von)/{vdd})
 
 * cap held for the operating point only
 vcap cap_source 0 dc 0.35
@@ -49,7 +53,7 @@ rtrim0 trim_low trim0 500
 
 xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
-xbuffer vdd 0 cap dump fb ibuf fdump_b mustra_buffer
+xbuffer vdd_buf 0 cap dump fb ibuf_pin fdump_b mustra_buffer
 cibuf ibuf 0 20f
 xcomparator vdd 0 cap vstart comp icmp mustra_comparator
 ccomp comp 0 5f
@@ -102,7 +106,48 @@ foreach slot 1 2 3
   let ugf_mhz = ugf/1e6
   echo "pm_{$state[$slot]}_deg = $&pm"
   echo "unity_gain_{$state[$slot]}_mhz = $&ugf_mhz"
+
+  * supply against the units that the bias pin's current sets: its diode, the tail's 3, the
+  * pull-up's 7 and the 2 feeds, and in the charge the replica's 11, which then come from vdd
+  op
+  let supply = -i(vbuffer)*1e6
+  let unit = -i(vibuf)*1e6
+  let units = 13
+  if $slot = 2
+    let units = 24
+  end
+  let design = units*unit
+  let error = supply - design
+  echo "supply_{$state[$slot]}_ua = $&supply"
+  echo "design_{$state[$slot]}_ua = $&design"
+  set supply_$state[$slot] = $&supply
+  set error_$state[$slot] = $&error
 end
+
+* idle again with the fast dump gate at 0 V instead of the on-level, which turns the replica
+* switches' inverter and the supply switch fully off. The difference is their static current.
+alter vfcap dc = $&vdd_value
+alter vfdump dc = 0
+alter vscap dc = 0
+alter vsdump dc = $&vdd_value
+alter vrst dc = $&vdd_value
+alter vcap dc = 0.35
+alter vfdump_on dc = 0
+op
+let off = -i(vbuffer)*1e6
+let leak = $supply_idle - off
+echo "supply_gate_off_ua = $&off"
+echo "supply_leak_ua = $&leak"
+
+* the replica runs short of its 11 units by design, so the states with the fast dump gate at
+* the on-level, where a leak would show, are held to the units
+let replica = $supply_charge - $supply_idle
+echo "replica_ua = $&replica"
+let worst = $error_idle
+if abs($error_discharge) gt abs(worst)
+  let worst = $error_discharge
+end
+echo "supply_error_ua = $&worst"
 
 echo "measure_failures = $&failures"
 if failures = 0
