@@ -34,10 +34,11 @@ xcomparator vddcmp 0 inp vstart comp icmp mustra_comparator
 * logic input and route estimate
 ccomp comp 0 5f
 
+.option klu
 .control
 set noaskquit
 save v(inp) v(comp) i(vddcmp)
-tran 100p 8300n
+tran 100p 8300n 0 400p
 let failures = 0
 let t_cross = -1
 let t_threshold = -1

@@ -63,7 +63,7 @@ Ccode0 code0 0 10f
 
 .control
 save v(hit) v(ready) v(xdut.chg) v(xdut.fcap_b) v(xdut.scap) v(xdut.comp) v(xdut.cap) v(vstart) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100p $&stop_time 0 100p
+tran 100p $&stop_time 0 400p
 rusage time > conv_cpu.txt
 meas tran cap_peak max v(xdut.cap)
 

@@ -68,9 +68,10 @@ ccode2 code2 0 10f
 ccode1 code1 0 10f
 ccode0 code0 0 10f
 
+.option klu
 .control
 save v(ready) v(dis) v(cap) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100p $&stop_time 0 100p
+tran 100p $&stop_time 0 400p
 
 let ready_fall = -1
 let ready_rise = -1

@@ -63,6 +63,7 @@ xbuffer_diode ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1
 cibuf ibuf 0 20f
 cicmp icmp 0 20f
 
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -67,13 +67,14 @@ ccomp comp 0 5f
 cibuf ibuf 0 20f
 cicmp icmp 0 20f
 
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(chg) v(dis) v(rstc_b) v(fcap_b) v(scap) v(rst) v(cap) v(dump) v(vstart) v(comp)
 * a finer step than 50 ps stops on a time step too small where the reset switch closes
-tran 50p $&stop_time 0 50p
+tran 50p $&stop_time 0 200p
 wrdata model_steering.data v(chg) v(dis) v(rstc_b) v(fcap_b) v(scap) v(rst) v(cap) v(dump) v(vstart) v(comp)
 rusage time > model_steering_cpu.txt
 .endc

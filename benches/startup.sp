@@ -31,6 +31,7 @@ xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst von mustra_drive
 xcomparator vdd 0 cap vstart comp icmp mustra_comparator
 ccomp comp 0 5f
 
+.option klu
 .control
 save v(vgn) v(vcn) v(vcp) v(xcore.vgp) v(ibuf) v(icmp) v(von) v(dump) v(cap)
 * every node starts at 0 V, as after power-up

@@ -75,9 +75,10 @@ xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst von mustra_drive
 xcomparator vdd 0 cap vstart comp icmp mustra_comparator
 ccomp comp 0 5f
 
+.option klu
 .control
 save v(cap) v(fcap_b) v(scap)
-tran 100p $&stop_time 0 100p
+tran 100p $&stop_time 0 400p
 rusage time > stretch_cpu.txt
 
 * the fit takes each charge window as programmed, because the drive delays every window alike;

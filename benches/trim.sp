@@ -130,7 +130,7 @@ foreach pass 1 2 3
     alter vtrim1 dc = $&level1
     alter vtrim0 dc = $&level0
     set code_value = "$&chosen"
-    tran 100p $&stop_time 0 100p
+    tran 100p $&stop_time 0 400p
     let failures = 0
     let stretch = 0
     foreach k 1 2
