@@ -47,6 +47,7 @@ ccode1 code1 0 10f
 ccode0 code0 0 10f
 
 .save i(vdd) v(ready) v(dis) v(xctrl.count_0)
+.option klu
 .tran 100p {stop_time}
 
 .control
