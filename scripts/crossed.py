@@ -46,8 +46,8 @@ COLUMNS = {
                   ("dump_dip_charge_mv", "DUMP dip (mV)"),
                   ("dump_lag_end_charge_mv", "DUMP lag at end (mV)"),
                   ("dump_peak_after_charge_mv", "DUMP peak after (mV)")],
-    "comparator": [("comparator_delay_ns", "delay (ns)"), ("hysteresis_mv", "hysteresis (mV)"),
-                   ("comparator_threshold_mv", "threshold (mV)")],
+    "comparator": [("fall_delay_ns", "fall delay (ns)"), ("comparator_delay_ns", "delay from VSTART (ns)"),
+                   ("hysteresis_mv", "hysteresis (mV)"), ("comparator_threshold_mv", "threshold (mV)")],
     "noise": [("jitter_ps", "jitter (ps)"), ("jitter_comparator_ps", "comparator part (ps)")],
     "trim": [("stretch_code16", "stretch at 16"), ("trim_code", "code"), ("trim_stretch", "trimmed stretch"),
              ("trim_residual_signed_pct", "residual (%)"), ("stretch_code0", "stretch at 0"),
@@ -61,6 +61,11 @@ COLUMNS = {
 }
 
 NOTES = {
+    "comparator": "The comparator's own bench, from its configuration signoff/mustra_comparator.toml. "
+                  "The fall delay counts from the input's crossing of the falling threshold at the "
+                  "discharge slope of 1.56 mV/ns, as the comparator_delay row judges it, and the "
+                  "delay from VSTART from its crossing of 0.35 V. The hysteresis and the threshold, "
+                  "the middle of the two thresholds against VSTART, come from a slow triangle.",
     "conv": "Codes 1 to 6 are the conversions at 4.005, 7.995, 4.8, 5.6, 6.4 and 7.2 ns, so MIN "
             "and MAX come first. The stretch slope is the change of the discharge time to the "
             "comparator's trip over the change of the charge window between the two end "
@@ -472,9 +477,13 @@ def table(_arguments):
                       for text, names in netlists.items()]
         if len(netlists) == 1:
             schematics = [next(iter(netlists)).removeprefix("Schematic of ")]
-        out.append("Blocks simulated as schematics, as signoff reports them: "
-                   f"{'; '.join(schematics)}. Any other block of the bench was simulated from "
-                   "its layout's extraction.")
+        if list(netlists) == ["Extracted netlists"]:
+            out.append("Every block of the bench was simulated from its layout's extraction, as "
+                       "signoff reports it.")
+        else:
+            out.append("Blocks simulated as schematics, as signoff reports them: "
+                       f"{'; '.join(schematics)}. Any other block of the bench was simulated from "
+                       "its layout's extraction.")
         out.append("")
         if bench in NOTES:
             out.append(NOTES[bench])
