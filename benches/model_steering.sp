@@ -74,7 +74,7 @@ set wr_vecnames
 option numdgt=10
 save v(chg) v(dis) v(rstc_b) v(fcap_b) v(scap) v(rst) v(cap) v(dump) v(vstart) v(comp)
 * a finer step than 50 ps stops on a time step too small where the reset switch closes
-tran 50p $&stop_time 0 200p
+tran 50p $&stop_time 0 50p
 wrdata model_steering.data v(chg) v(dis) v(rstc_b) v(fcap_b) v(scap) v(rst) v(cap) v(dump) v(vstart) v(comp)
 rusage time > model_steering_cpu.txt
 .endc
