@@ -72,8 +72,10 @@ The drawn blocks, each of which has no error in the kit's KLayout DRC deck or in
 | block | size | devices | own rows, tt / ss / ff | configuration |
 |---|---|---|---|---|
 | core | 138.24 x 145.52 um, 20,116 um2 | 186, 18 ports | bin of the core alone 123.1 / 124.6 / 121.8 ps (115 to 135 ps) | signoff/mustra_core.toml |
-| buffer | 3,709.9 um2 | 29 | phase margin with the drawn core on its output 77.4 / 90.1 / 67.7 deg (60 deg) | signoff/mustra_buffer.toml |
+| buffer | 3,621.3 um2 | 29 | phase margin with the drawn core on its output 77.4 / 90.1 / 67.7 deg (60 deg); supply current in idle and discharge less 13 bias units +1.1 / -1.5 / +2.9 uA (4 uA); static current of the replica switches with the fast dump gate at the on-level 0.0 / 0.0 / 0.80 uA (2 uA) | signoff/mustra_buffer.toml |
 | comparator | 61.70 x 27.85 um, 1,718 um2 | 25 | fall delay at 1.56 mV/ns 8.0 / 8.3 / 9.4 ns (10 ns), hysteresis 3.3 / 2.8 / 4.1 mV (1 to 10 mV) | signoff/mustra_comparator.toml |
+
+The buffer's rows other than the phase margin come from its own supply at the operating point of each load (buffer loop bench, `signoff run signoff/mustra_buffer.toml` on commit 768ffcb). Its bias pin sets 13 units of current in every state (the diode, the tail's 3, the pull-up's 7 and the replica's 2 feeds), 6.32 uA each at ff, and the buffer drew 85.0 uA idle, 146.2 uA in the charge and 84.7 uA in the discharge there. The charge adds the replica sink, 61.2 uA at ff and 51.2 uA at ss, which runs short of its 11 units by design and so is not held to them. With the fast dump gate at the on-level, 0.54 V at ff, the replica switches' inverter conducts 0.80 uA and the supply switch 70 pA (schematic operating point), so the circuit was left as it is.
 
 The plots are made from the GDS by `make layout-png`.
 
@@ -104,7 +106,7 @@ A copy of the stretch bench with a 30 ps time step instead of 100 ps, run from a
 
 TRIM[4:0] sets I_F to 120 + TRIM/2 unit currents. The 120 base units and trim groups of 8, 4, 2 and 1 units and a half unit (two units in series) are spread over the common-centroid PMOS array. The base units and the 8-, 4- and 2-unit groups sit in point-symmetric pairs, so their centroids coincide, and the 1-unit group and the half unit can only be placed at the centre. Each group is switched by its gates, between VGP and VDD, so no switch sits in the fast path. At tt I_F runs from 46.6 uA at TRIM = 0 to 52.6 uA at TRIM = 31 in steps of 0.376 to 0.404 % (trim bench, sign-off of commit f7ce955).
 
-The trim bench tabulates I_F over the 32 codes at an operating point with CAP held at 0.55 V, simulates the stretch at TRIM = 16 as the slope between a 4 ns and an 8 ns charge, scales it by each code's I_F, and confirms the code whose stretch lies nearest 32 with a second pair. The stretch is the slope between the two charges, never one charge's ratio, which carries the switches' offsets. Its confirmed stretch lies within 0.12 % of the scaled one at every corner and sample. The bench takes 57 to 102 s of analysis time.
+The trim bench tabulates I_F over the 32 codes at an operating point with CAP held at 0.55 V, simulates the stretch at TRIM = 16 as the slope between a 4 ns and an 8 ns charge, scales it by each code's I_F, and confirms the code whose stretch lies nearest 32 with a second pair. Where that pair lies more than 0.2 % from 32, a third pair tries the code on the other side of 32, and the nearer of the two is kept. The stretch is the slope between the two charges, never one charge's ratio, which carries the switches' offsets. Its confirmed stretch lies within 0.12 % of the scaled one at every corner and sample. The bench took 57 to 102 s of analysis time with a 100 ps step, and 55 s at tt with its present 400 ps step.
 
 ![stretch against trim code at tt](doc/trim.png)
 
@@ -118,9 +120,9 @@ The whole codes of MAX - MIN can only read 121, 125 or 129 ps, so the conv bench
 
 The planted faults are patches that the sign-off applies to a copy. The buffer's Miller capacitor drawn at a quarter of its area in the layout script must fail the stability row, and took the phase margin at tt from 77.5 to 34.8 deg in a patched copy. A second hit-synchroniser stage ends the charge one clock edge late, which moves every timestamp by a period, and the logic bench reported 7628 failures. The comparator's tail devices drawn 0.75 um wide instead of 6 um in its layout script give a fall delay of 22.6 ns at tt, the model aborts the 4.0 and 4.8 ns conversions with CODE 127, and its code density read a DNL of 11.1 LSB at tt in a patched copy. In code density CODE 127 counts as a code of its own, because its hits lie inside the period. The core's layout fault opens a dummy's gate, which LVS catches.
 
-Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every locked row and trim row was met there (doc/crossed-corners.md). The stretch at TRIM = 16 spans 31.7 to 33.0 over those corners, and the trim chose codes 9 to 18. The comparator's own configuration is not run at the crossed corners. The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md. All 30 samples meet the 1 LSB limit of the calibrated error, with 0.4 to 0.8 LSB.
+Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every locked row and trim row was met there (doc/crossed-corners.md). The stretch at TRIM = 16 spans 31.7 to 33.0 over those corners, and the trim chose codes 9 to 18. The comparator's bench runs there from its own configuration, and its fall delay reads 7.5 to 9.6 ns against the 10 ns row (crossed corners of commit 768ffcb). The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md. All 30 samples meet the 1 LSB limit of the calibrated error, with 0.4 to 0.8 LSB.
 
-A whole-circuit conversion with the core and both amplifiers drawn took 210.2 s of ngspice analysis time at tt alone beside the density bench (`signoff sim signoff/mustra.toml conv --corner tt --samples 0` on commit 427554d), and 375 to 382 s in the sign-off of commit f7ce955 under the full load. That is more than the 5 CPU-minutes that the plan budgets. The model bench runs that conversion again at each corner beside its block simulations and took 638 to 733 s of analysis time, the density bench 167 to 281 s, and the trim bench 57 to 102 s. The whole of `.ci/run` took 26.4 minutes on 8 cores.
+A whole-circuit conversion with the core and both amplifiers drawn took 210.2 s of ngspice analysis time at tt alone beside the density bench (`signoff sim signoff/mustra.toml conv --corner tt --samples 0` on commit 427554d), and 375 to 382 s in the sign-off of commit f7ce955 under the full load. That is more than the 5 CPU-minutes that the plan budgets. The model bench runs that conversion again at each corner beside its block simulations and took 638 to 733 s of analysis time, the density bench 167 to 281 s, and the trim bench 57 to 102 s. The whole of `.ci/run` took 26.4 minutes on 8 cores. The decks have since taken ngspice's KLU solver and a coarser maximum step wherever their figures held, which brings the conversion to about 0.68 of its CPU and today's benches to an expected 0.71 of the CI's CPU at commit 371b98d (15,640 s of ngspice CPU), as the record Simulation cost in doc/ sets out with each check.
 
 ## Sign-off
 
@@ -205,4 +207,4 @@ make test
 | `tests/` | Python tests, Icarus tests and the logic bench, and the planted faults |
 | `requirements.txt` | the Python packages that the scripts and tests import, installed by `make setup` |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, buffer and comparator, the locked limits and the pending list |
-| `doc/` | the datasheet and its plots, the design review table, the crossed-corner, mismatch and density-sweep records, the layout plots and notes on design failures met on the way |
+| `doc/` | the datasheet and its plots, the design review table, the crossed-corner, mismatch, density-sweep and simulation-cost records, the layout plots and notes on design failures met on the way |

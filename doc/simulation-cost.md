@@ -1,0 +1,93 @@
+# Simulation cost
+
+CI's cost is counted in ngspice CPU seconds, the sum of every ngspice run's own CPU time, because a later machine may have fewer cores and CI's wall time then follows the CPU. The step that adds a second channel may spend at most 0.7 times the CPU of the commit before it (371b98d), and two benches of that step are still to come (hit_memory at four corners, pin_kick at tt and ss, each a train of six to ten whole-circuit conversions), so today's benches aim at about 0.55.
+
+## Before
+
+`.ci/run` on a clean clone of commit 371b98d, on the 8-core machine that the designers share, took 2,622 s and 15,640 s of ngspice CPU in 135 runs. Each configuration ran side by side with the others, as `make signoff` starts them.
+
+| bench | configuration | runs | CPU (s) | share |
+|---|---|---|---|---|
+| conv | whole circuit | 9 (four corners, five samples at tt) | 4,104 | 26.2 % |
+| model | whole circuit | 4 | 3,041 | 19.4 % |
+| density | whole circuit | 4 | 1,181 | 7.6 % |
+| density, comparator-tail fault | whole circuit | 4 | 1,207 | 7.7 % |
+| trim | whole circuit | 9 | 1,460 | 9.3 % |
+| stability | whole circuit | 4 | 1,037 | 6.6 % |
+| stability, Miller-cap fault | whole circuit | 4 | 982 | 6.3 % |
+| stretch | whole circuit | 4 | 637 | 4.1 % |
+| stretch | core | 3 | 556 | 3.6 % |
+| power | whole circuit | 1 | 525 | 3.4 % |
+| comparator | comparator | 3 | 307 | 2.0 % |
+| mirror | whole circuit | 30 | 226 | 1.4 % |
+| startup | whole circuit | 4 | 184 | 1.2 % |
+| held | whole circuit | 4 | 135 | 0.9 % |
+| noise | whole circuit | 4 | 31 | 0.2 % |
+| buffer_loop | buffer | 3 | 27 | 0.2 % |
+
+The model bench's CPU was 1,937 s for its transistor conversions (the conv deck) and 1,104 s for its block simulations, of which the steering deck took 685 s. The density bench's blocks are the same four decks, and the steering deck took 723 s of its 1,181 s.
+
+## Levers
+
+Each lever was checked on the same bench and corner before it was kept. Both runs of a pair used the netlists of commit a06bc2f (the parent with the buffer's FCAP_B pin removed), with the deck of that commit before and the deck as committed in 3a05086 after (768ffcb for the power decks, 312da3f for the model's steering deck), each started by `signoff sim CONFIG BENCH --corner tt --samples 0` beside one or two other runs of this work and the other designers' runs on the same machine. CPU is the user and system time of the whole `signoff sim`, ngspice and the bench's scripts.
+
+| bench | change | figure | before | after | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|---|---|
+| conv | 400 ps maximum step | codes at 4.005, 7.995, 4.8, 5.6, 6.4, 7.2 ns | 37 70 44 50 57 63 | the same | 515 | 350 |
+| | | discharge times to the trip | 142.5495 to 272.1656 ns | within 4 ps of them | | |
+| | | bin, calibrated error, dead time | 121.212 ps, 0.4 LSB, 308.022 ns | the same | | |
+| held | KLU, 400 ps | code, discharge cycles, READY rise, CAP minimum | 127, 3, 28.0001 ns, 346.554 mV | the same | 38.9 | 27.3 |
+| startup | KLU | start-up time | 12.7955 us | 12.7929 us | 50.8 | 40.0 |
+| stretch | KLU, 400 ps | line departure above and below | +0.0450 and -0.0552 LSB | +0.0456 and -0.0561 LSB | 196.8 | 53.2 |
+| | | stretch, bin | 32.5603, 122.849 ps | 32.5621, 122.842 ps | | |
+| trim | 400 ps | chosen code, its stretch, residual | 12, 32.0192, 0.060 % | 12, 32.0209, 0.065 % | 176.0 | 62.8 |
+| comparator | KLU, 400 ps | fall delay, hysteresis | 8.0148 ns, 3.2631 mV | 8.0104 ns, 3.2611 mV | 93.4 | 25.9 |
+| model | conv deck at 400 ps, KLU on the steering and comparator decks | agreement in codes, from the trips | 0 LSB, 0.0339 LSB | 0 LSB, 0.0343 LSB | 757 | 574 |
+| density | KLU on the steering and comparator decks | DNL, INL | 0.0659, 0.0988 LSB | the same | 306 | 291 |
+| buffer_loop (ff) | none, four operating points added | phase margin | 67.7074 deg | the same | 9.1 | 11.9 |
+
+The stretch bench's 400 ps step moves its stretch by 0.006 % and its line departure by less than 0.001 LSB, and the trim bench's by the same 0.006 %. The comparator's delays moved by 4 to 5 ps (0.06 %) and its hysteresis by 0.002 mV. These are held as the small tolerances of the check.
+
+Three changes failed their check and were not kept:
+
+- KLU on the conv deck moved the 7.2 ns conversion's discharge time by 14 ps, where the check allows 5 ps, and saved little once the step was coarse. A 1 ns step moved the discharge times by up to 10 ps and saved nothing over 400 ps, because the clock's PWL corners cut every step at 2 ns.
+- KLU on the stability and mirror decks made them slower (mirror 10.1 against 33.2 s, stability stopped after 7.5 minutes against 195 s), because both spend their time in operating points and DC sweeps, which fall into gmin stepping in signoff's compatibility mode.
+- A 200 ps step on the model's steering deck moved the fitted steps at the end of the charge by 0.6 mV (-2.177 and -0.790 mV against -2.773 and -1.342 mV) and the model's INL from 0.0988 to 0.1095 LSB. That deck is where the charge windows and the steps on CAP are measured, so it keeps a 50 ps step.
+
+The noise deck runs `.noise`, which KLU breaks, and the mirror and stability decks keep ngspice's own solver for the reason above. The buffer loop, the model's current and capacitance decks run no transient and are unchanged.
+
+## One transistor run for two benches
+
+The conv bench and the model bench both simulate the same six whole-circuit conversions at every corner, about 1,900 s of the parent's CPU twice over. No structure removes that repeat within signoff's rules. The conv rows read conv.good_conversions, conv.cal_error_lsb, conv.bin_ps and conv.dead_time_ns, so a bench named conv must simulate the conversions, and the agreement row reads model.agree_lsb, so a bench named model must compare its model with conversions that it simulated itself, because benches share no results and nothing writes a cache. Either bench printing the other's figure, or reading the other's run folder, breaks one of the two rules.
+
+Inside the model bench, its own transistor conversions could give the steering parameters in place of the steering deck, which would save that deck's CPU at each corner (about 150 s a run with KLU). This was not done. The specification asks that the model take its parameters from block simulations at the same corner, and the steering fit would then take its steps at the end of the charge from the very six conversions that the agreement row compares, which would make that row partly test the fit against its own data. The density bench needs the steering deck for its own parameters in any case.
+
+## After
+
+Today's benches, with the parent's CPU of each scaled by the ratio that its pair gave at tt:
+
+| bench | parent CPU (s) | after / before | expected CPU (s) |
+|---|---|---|---|
+| conv | 4,104 | 0.68 | 2,789 |
+| model | 3,041 | 0.76 | 2,306 |
+| density | 1,181 | 0.95 | 1,123 |
+| density, comparator-tail fault | 1,207 | 0.95 | 1,148 |
+| trim | 1,460 | 0.36 | 521 |
+| stability | 1,037 | 1.00 | 1,037 |
+| stability, Miller-cap fault | 982 | 1.00 | 982 |
+| stretch, whole circuit | 637 | 0.27 | 172 |
+| stretch, core | 556 | 0.27 | 150 |
+| power | 525 | 0.54 | 285 |
+| comparator | 307 | 0.28 | 85 |
+| mirror | 226 | 1.00 | 226 |
+| startup | 184 | 0.79 | 145 |
+| held | 135 | 0.70 | 95 |
+| noise | 31 | 1.00 | 31 |
+| buffer_loop | 27 | 1.31 | 35 |
+| total | 15,640 | 0.71 | 11,131 |
+
+This is an estimate from one corner of each bench, not a measured CI run, and it misses the aim of 0.55 and, once the two new benches add their whole-circuit trains, the limit of 0.7 too. What is left is mostly of three kinds:
+
+- Whole-circuit conversions (conv, the model bench's own, power). A 1 ns step saved nothing over 400 ps, so their time points are now set by the clock's PWL corners every 2 ns, each rising edge with a second corner 0.1 ps after the one at VDD/2 so that the bridges see the crossing, where ngspice restarts from a tenth of the gap to the next corner.
+- Operating points and DC sweeps in signoff's HSPICE compatibility mode, where ngspice falls into gmin stepping: the stability bench's tracking sweeps (about 150 of its 190 s at tt, with the Miller-cap fault's reruns about 1,600 s of CI) and 21 of the capacitance deck's 32 operating points.
+- The model's steering deck, which needs its 50 ps step, at 12 runs a CI (density, its fault and model).
