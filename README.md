@@ -122,7 +122,7 @@ The planted faults are patches that the sign-off applies to a copy. The buffer's
 
 Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every locked row and trim row was met there (doc/crossed-corners.md). The stretch at TRIM = 16 spans 31.7 to 33.0 over those corners, and the trim chose codes 9 to 18. The comparator's bench runs there from its own configuration, and its fall delay reads 7.5 to 9.6 ns against the 10 ns row (crossed corners of commit 768ffcb). The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md. All 30 samples meet the 1 LSB limit of the calibrated error, with 0.4 to 0.8 LSB.
 
-A whole-circuit conversion with the core and both amplifiers drawn took 210.2 s of ngspice analysis time at tt alone beside the density bench (`signoff sim signoff/mustra.toml conv --corner tt --samples 0` on commit 427554d), and 375 to 382 s in the sign-off of commit f7ce955 under the full load. That is more than the 5 CPU-minutes that the plan budgets. The model bench runs that conversion again at each corner beside its block simulations and took 638 to 733 s of analysis time, the density bench 167 to 281 s, and the trim bench 57 to 102 s. The whole of `.ci/run` took 26.4 minutes on 8 cores. The decks have since taken ngspice's KLU solver and a coarser maximum step wherever their figures held, which brings the conversion to about 0.68 of its CPU and today's benches to an expected 0.71 of the CI's CPU at commit 371b98d (15,640 s of ngspice CPU), as the record Simulation cost in doc/ sets out with each check.
+A whole-circuit conversion with the core and both amplifiers drawn took 210.2 s of ngspice analysis time at tt alone beside the density bench (`signoff sim signoff/mustra.toml conv --corner tt --samples 0` on commit 427554d), and 375 to 382 s in the sign-off of commit f7ce955 under the full load. That is more than the 5 CPU-minutes that the plan budgets. The model bench runs that conversion again at each corner beside its block simulations and took 638 to 733 s of analysis time, the density bench 167 to 281 s, and the trim bench 57 to 102 s. The whole of `.ci/run` took 26.4 minutes on 8 cores. The decks have since taken ngspice's KLU solver and a coarser maximum step wherever their figures held, which brings the conversion to about 0.73 of its CPU and today's benches to an expected 0.72 of the CI's CPU at commit 371b98d (15,640 s of ngspice CPU), as the record Simulation cost in doc/ sets out with each check.
 
 ## Sign-off
 

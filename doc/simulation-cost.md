@@ -29,11 +29,11 @@ The model bench's CPU was 1,937 s for its transistor conversions (the conv deck)
 
 ## Levers
 
-Each lever was checked on the same bench and corner before it was kept. Both runs of a pair used the netlists of commit a06bc2f (the parent with the buffer's FCAP_B pin removed), with the deck of that commit before and the deck as committed in 3a05086 after (768ffcb for the power decks, 312da3f for the model's steering deck), each started by `signoff sim CONFIG BENCH --corner tt --samples 0` beside one or two other runs of this work and the other designers' runs on the same machine. CPU is the user and system time of the whole `signoff sim`, ngspice and the bench's scripts.
+Each lever was checked on the same bench and corner before it was kept. Both runs of a pair used the netlists of commit a06bc2f (the parent with the buffer's FCAP_B pin removed), with the deck of that commit before and the deck as committed in 3a05086 after (768ffcb for the power decks, 312da3f for the model's steering deck), each started by `signoff sim CONFIG BENCH --corner tt --samples 0` beside one or two other runs of this work and the other designers' runs on the same machine. The two conv runs ran together, side by side. CPU is the user and system time of the whole `signoff sim`, ngspice and the bench's scripts.
 
 | bench | change | figure | before | after | CPU before (s) | CPU after (s) |
 |---|---|---|---|---|---|---|
-| conv | 400 ps maximum step | codes at 4.005, 7.995, 4.8, 5.6, 6.4, 7.2 ns | 37 70 44 50 57 63 | the same | 515 | 350 |
+| conv | 400 ps maximum step | codes at 4.005, 7.995, 4.8, 5.6, 6.4, 7.2 ns | 37 70 44 50 57 63 | the same | 487 | 354 |
 | | | discharge times to the trip | 142.5495 to 272.1656 ns | within 4 ps of them | | |
 | | | bin, calibrated error, dead time | 121.212 ps, 0.4 LSB, 308.022 ns | the same | | |
 | held | KLU, 400 ps | code, discharge cycles, READY rise, CAP minimum | 127, 3, 28.0001 ns, 346.554 mV | the same | 38.9 | 27.3 |
@@ -68,7 +68,7 @@ Today's benches, with the parent's CPU of each scaled by the ratio that its pair
 
 | bench | parent CPU (s) | after / before | expected CPU (s) |
 |---|---|---|---|
-| conv | 4,104 | 0.68 | 2,789 |
+| conv | 4,104 | 0.73 | 2,984 |
 | model | 3,041 | 0.76 | 2,306 |
 | density | 1,181 | 0.95 | 1,123 |
 | density, comparator-tail fault | 1,207 | 0.95 | 1,148 |
@@ -84,7 +84,7 @@ Today's benches, with the parent's CPU of each scaled by the ratio that its pair
 | held | 135 | 0.70 | 95 |
 | noise | 31 | 1.00 | 31 |
 | buffer_loop | 27 | 1.31 | 35 |
-| total | 15,640 | 0.71 | 11,131 |
+| total | 15,640 | 0.72 | 11,326 |
 
 This is an estimate from one corner of each bench, not a measured CI run, and it misses the aim of 0.55 and, once the two new benches add their whole-circuit trains, the limit of 0.7 too. What is left is mostly of three kinds:
 
