@@ -52,7 +52,6 @@ ccode1 code1 0 10f
 ccode0 code0 0 10f
 
 .save i(vdd) v(ready) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.option klu
 .tran 100p {stop_time} 0 400p
 
 .control

@@ -1,6 +1,6 @@
 # Simulation cost
 
-CI's cost is counted in ngspice CPU seconds, the sum of every ngspice run's own CPU time, because a later machine may have fewer cores and CI's wall time then follows the CPU. The step that adds a second channel may spend at most 0.7 times the CPU of the commit before it (371b98d), and two benches of that step are still to come (hit_memory at four corners, pin_kick at tt and ss, each a train of six to ten whole-circuit conversions), so today's benches aim at about 0.55.
+CI's cost is counted in ngspice CPU seconds, the sum of every ngspice run's own CPU time, because a later machine may have fewer cores and CI's wall time then follows the CPU. CI must come down to at most 0.7 times the ngspice CPU of commit 371b98d, and two benches are still to come (hit_memory at four corners, pin_kick at tt and ss, each a train of six to ten whole-circuit conversions), so today's benches aim at about 0.55.
 
 ## Before
 
@@ -29,7 +29,7 @@ The model bench's CPU was 1,937 s for its transistor conversions (the conv deck)
 
 ## Levers
 
-Each lever was checked on the same bench and corner before it was kept. Both runs of a pair used the netlists of commit a06bc2f (the parent with the buffer's FCAP_B pin removed), with the deck of that commit before and the deck as committed in 3a05086 after (768ffcb for the power decks, 312da3f for the model's steering deck), each started by `signoff sim CONFIG BENCH --corner tt --samples 0` beside one or two other runs of this work and the other designers' runs on the same machine. The two conv runs ran together, side by side. CPU is the user and system time of the whole `signoff sim`, ngspice and the bench's scripts.
+Each lever was checked on the same bench and corner before it was kept. Both runs of a pair used the netlists of commit a06bc2f (the parent with the buffer's FCAP_B pin removed), with the deck of that commit before and the deck as committed in 3a05086 after (312da3f for the model's steering deck, and the power decks as committed with this record), each started by `signoff sim CONFIG BENCH --corner tt --samples 0` beside one or two other runs of this work and the other designers' runs on the same machine. The two conv runs ran together, side by side. CPU is the user and system time of the whole `signoff sim`, ngspice and the bench's scripts.
 
 | bench | change | figure | before | after | CPU before (s) | CPU after (s) |
 |---|---|---|---|---|---|---|
@@ -44,9 +44,12 @@ Each lever was checked on the same bench and corner before it was kept. Both run
 | comparator | KLU, 400 ps | fall delay, hysteresis | 8.0148 ns, 3.2631 mV | 8.0104 ns, 3.2611 mV | 93.4 | 25.9 |
 | model | conv deck at 400 ps, KLU on the steering and comparator decks | agreement in codes, from the trips | 0 LSB, 0.0339 LSB | 0 LSB, 0.0343 LSB | 757 | 574 |
 | density | KLU on the steering and comparator decks | DNL, INL | 0.0659, 0.0988 LSB | the same | 306 | 291 |
+| power | 400 ps on the whole circuit, KLU on the logic's kit cells | total power, busy fraction | 0.5406 mW, 0.2100 | 0.5405 mW, 0.2080 | 510.1 | 252.2 |
 | buffer_loop (ff) | none, four operating points added | phase margin | 67.7074 deg | the same | 9.1 | 11.9 |
 
-The stretch bench's 400 ps step moves its stretch by 0.006 % and its line departure by less than 0.001 LSB, and the trim bench's by the same 0.006 %. The comparator's delays moved by 4 to 5 ps (0.06 %) and its hysteresis by 0.002 mV. These are held as the small tolerances of the check.
+The stretch bench's 400 ps step moves its stretch by 0.006 % and its line departure by less than 0.001 LSB, and the trim bench's by the same 0.006 %. The comparator's delays moved by 4 to 5 ps (0.06 %) and its hysteresis by 0.002 mV. In the power bench the first conversion's READY rose one clock cycle earlier (514.05 against 518.05 ns), its trip lying within a few ps of a clock edge, which moved the busy fraction by one cycle in 2 us and the total power by 0.0001 mW. These are held as the small tolerances of the check.
+
+The trim bench's third pair, where a confirmed stretch lies more than 0.2 % from 32, adds about 11 s. It ran at tt only with its threshold lowered to 0.02 % in a scratch copy (74 against 63 s, code 12 kept at +0.065 % against code 11 at -0.33 %), because no corner or sample of this commit needs it. The first mismatch sample at tt, which read 0.228 % at code 14 in the parent's CI, now confirms code 13 at 0.149 %.
 
 Three changes failed their check and were not kept:
 
@@ -54,7 +57,7 @@ Three changes failed their check and were not kept:
 - KLU on the stability and mirror decks made them slower (mirror 10.1 against 33.2 s, stability stopped after 7.5 minutes against 195 s), because both spend their time in operating points and DC sweeps, which fall into gmin stepping in signoff's compatibility mode.
 - A 200 ps step on the model's steering deck moved the fitted steps at the end of the charge by 0.6 mV (-2.177 and -0.790 mV against -2.773 and -1.342 mV) and the model's INL from 0.0988 to 0.1095 LSB. That deck is where the charge windows and the steps on CAP are measured, so it keeps a 50 ps step.
 
-The noise deck runs `.noise`, which KLU breaks, and the mirror and stability decks keep ngspice's own solver for the reason above. The buffer loop, the model's current and capacitance decks run no transient and are unchanged.
+The noise deck runs `.noise`, which KLU breaks, and the mirror and stability decks keep ngspice's own solver for the reason above. The power bench's whole-circuit deck keeps it too, as the conv deck does, because it gave the same figures without KLU in less time (252 against 273 s). The buffer loop, the model's current and capacitance decks run no transient and are unchanged.
 
 ## One transistor run for two benches
 
@@ -77,14 +80,14 @@ Today's benches, with the parent's CPU of each scaled by the ratio that its pair
 | stability, Miller-cap fault | 982 | 1.00 | 982 |
 | stretch, whole circuit | 637 | 0.27 | 172 |
 | stretch, core | 556 | 0.27 | 150 |
-| power | 525 | 0.54 | 285 |
+| power | 525 | 0.49 | 260 |
 | comparator | 307 | 0.28 | 85 |
 | mirror | 226 | 1.00 | 226 |
 | startup | 184 | 0.79 | 145 |
 | held | 135 | 0.70 | 95 |
 | noise | 31 | 1.00 | 31 |
 | buffer_loop | 27 | 1.31 | 35 |
-| total | 15,640 | 0.72 | 11,326 |
+| total | 15,640 | 0.72 | 11,301 |
 
 This is an estimate from one corner of each bench, not a measured CI run, and it misses the aim of 0.55 and, once the two new benches add their whole-circuit trains, the limit of 0.7 too. What is left is mostly of three kinds:
 
