@@ -42,7 +42,7 @@ rtrim0 trim_low trim0 50
 * analogue blocks
 xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
-xbuffer vdd 0 cap dump dump ibuf fcap_b fdump_b mustra_buffer
+xbuffer vdd 0 cap dump dump ibuf fdump_b mustra_buffer
 xcomparator vdd 0 held vstart comp icmp mustra_comparator
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst von mustra_drive
 ccomp comp 0 5f
@@ -68,9 +68,10 @@ ccode2 code2 0 10f
 ccode1 code1 0 10f
 ccode0 code0 0 10f
 
+.option klu
 .control
 save v(ready) v(dis) v(cap) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100p $&stop_time 0 100p
+tran 100p $&stop_time 0 400p
 
 let ready_fall = -1
 let ready_rise = -1

@@ -68,16 +68,17 @@ rtrim0 trim_low trim0 50
 * core with its bias, buffer and drive
 xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
 xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
-xbuffer vdd 0 cap dump dump ibuf fcap_b fdump_b mustra_buffer
+xbuffer vdd 0 cap dump dump ibuf fdump_b mustra_buffer
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst von mustra_drive
 
 * comparator on cap, as in the whole circuit
 xcomparator vdd 0 cap vstart comp icmp mustra_comparator
 ccomp comp 0 5f
 
+.option klu
 .control
 save v(cap) v(fcap_b) v(scap)
-tran 100p $&stop_time 0 100p
+tran 100p $&stop_time 0 400p
 rusage time > stretch_cpu.txt
 
 * the fit takes each charge window as programmed, because the drive delays every window alike;
