@@ -126,6 +126,8 @@ foreach slot 1 2 3
 end
 
 * tracking over the swing, each load, reset switch open
+* a 50 mV grid holds both ends and 0.75 V, where the error peaks; 10 mV gave the same worst
+* error at 2.5 times the cpu, most of it in each point's operating point
 set tracking85 = 0
 set tracking75 = 0
 alter rfeedback 0.1
@@ -144,7 +146,7 @@ foreach slot 1 2 3
     alter vscap dc = $&vdd_value
     alter vsdump dc = 0
   end
-  dc vcap 0.30 0.85 0.01
+  dc vcap 0.30 0.85 0.05
   let error = abs(v(dump)-v(cap))*1000
   let error85 = -1
   let error75 = -1
