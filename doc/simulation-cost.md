@@ -49,6 +49,8 @@ Each lever was checked on the same bench and corner before it was kept. Both run
 
 The stretch bench's 400 ps step moves its stretch by 0.006 % and its line departure by less than 0.001 LSB, and the trim bench's by the same 0.006 %. The comparator's delays moved by 4 to 5 ps (0.06 %) and its hysteresis by 0.002 mV. In the power bench the first conversion's READY rose one clock cycle earlier (514.05 against 518.05 ns), its trip lying within a few ps of a clock edge, which moved the busy fraction by one cycle in 2 us and the total power by 0.0001 mW. These are held as the small tolerances of the check.
 
+The model bench at ss, where the agreement row sits at its limit, was run once more after the change (commit 30f3c6e). Both sides gave the parent's codes (model 37 69 43 50 56 63, transistors 37 69 43 49 56 62), so the agreement stays at 1 LSB, while the agreement of the trip times grew from 0.058 to 0.090 LSB.
+
 The trim bench's third pair, where a confirmed stretch lies more than 0.2 % from 32, adds about 11 s. It ran at tt only with its threshold lowered to 0.02 % in a scratch copy (74 against 63 s, code 12 kept at +0.065 % against code 11 at -0.33 %), because no corner or sample of this commit needs it. The first mismatch sample at tt, which read 0.228 % at code 14 in the parent's CI, now confirms code 13 at 0.149 % (trim bench, samples 1 and 2 at tt, commit 00693c1).
 
 Three changes failed their check and were not kept:
