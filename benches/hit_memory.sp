@@ -161,6 +161,8 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
       let short_last = trip_after_hit
     end
     let shift = (trip_after_hit - first)/period_value
+    let trip_ns = trip_after_hit*1e9
+    echo "trip_after_hit_ns_$k = $&trip_ns"
     echo "shift_lsb_$k = $&shift"
     let previous_hit = hit_time
     let previous_rise = ready_rise

@@ -32,8 +32,11 @@ XPN2 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps
 XPN3 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=10 ad=0.46 as=0.46 pd=3.8 ps=3.8 nf=1
 
 * vcn diode
-* puts the slow units at about 0.37 V, past the knee of their output curve
-XVCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.4 ps=1.4 nf=1
+* puts the slow units at about 0.28 V, which keeps the slow cascode saturated over most of the
+* swing. At 0.37 V it sat in triode, the slow units' drain followed cap by about 50 mV, and
+* their gate and wire capacitance carried that into vgn in every conversion. The slow current
+* is 1 % lower here, because its units sit nearer their knee.
+XVCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 nf=1
 
 * vcp diode
 * leaves the fast units 0.15 V and their cascodes 0.1 V over vdsat at ss with cap at 0.85 V
