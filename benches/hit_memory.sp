@@ -12,7 +12,7 @@ Mustra memory between conversions, one interval from rest, at 380 ns and at the 
 .param slow_count=5 short_count=5 short_bound=240n max_step=400p
 .param hit_1={first_edge-delta} hit_2={hit_1+slot} hit_3={hit_1+2*slot} hit_4={hit_1+3*slot} hit_5={hit_1+4*slot}
 .param repeat_start={hit_1+(slow_count-1)*slot+10*period-1n}
-.param stop_time={hit_1+(slow_count-1)*slot+(short_count+1)*short_bound+period/2}
+.param stop_time={hit_1+(slow_count-1)*slot+(short_count+1)*short_bound+delta-period}
 .csparam vth={vdd/2} period_value={period} delta_value={delta} slot_value={slot} stop_time={stop_time}
 .csparam slow_count={slow_count} short_count={short_count} max_step={max_step}
 
