@@ -9,7 +9,10 @@ Mustra memory between conversions, one interval from rest, at 380 ns and at the 
 * clock cycle follows it, of which the logic takes the first after READY has risen, so that the
 * second train runs at the shortest spacing at every corner without knowing its dead time.
 .param period=4n edge=50p nudge=0.1p first_edge=49n slot=380n delta=5.6n hit_width=20n
-.param slow_count=5 short_count=5 short_bound=240n max_step=400p
+* a 400 ps maximum step moved the rested conversion's trip by 12 ps against 100 ps, so the
+* bench keeps 100 ps. The run ends on a clock edge, because an end on a hit edge stopped
+* ngspice with a time step too small.
+.param slow_count=5 short_count=5 short_bound=240n max_step=100p
 .param hit_1={first_edge-delta} hit_2={hit_1+slot} hit_3={hit_1+2*slot} hit_4={hit_1+3*slot} hit_5={hit_1+4*slot}
 .param repeat_start={hit_1+(slow_count-1)*slot+10*period-1n}
 .param stop_time={hit_1+(slow_count-1)*slot+(short_count+1)*short_bound+delta-period}
