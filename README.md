@@ -108,6 +108,21 @@ The trim bench tabulates I_F over the 32 codes at an operating point with CAP he
 
 ![stretch against trim code at tt](doc/trim.png)
 
+### Memory between conversions
+
+A conversion depended on the hits before it, because two circuits kicked the reference node VGN in every conversion and VGN, with the fast array's gate VGP behind it, took about a microsecond to recover. The on-level follower's sinks, near or in triode with their gates on VGN, pulled charge into it at each fast gate edge, and the slow cascode, in triode at the bottom of the swing, let the slow units' drain follow CAP. The follower's sinks now have a diode of their own (VGS) and VGN a 2.1 pF capacitor in place of their gates, and a shorter VCN diode keeps the slow cascode saturated over most of the swing. The slow current is 1 % lower at tt for it. doc/notes/hit-memory.md has the records.
+
+The hit_memory bench converts a 5.6 ns interval on the whole circuit from the operating point, in a train at 380 ns and in a train at the shortest spacing (each hit in the first clock cycle after READY rises), and gives the spread of the trip time after the hit over the three, as a shift over the period.
+
+| figure | limit | before, tt / ss | after, tt / ss | run |
+|---|---|---|---|---|
+| spread over rest, 380 ns and the shortest spacing | 0.05 LSB | 0.072 / 0.195 LSB | 0.031 / 0.050 LSB | before: commit d5aef2d, 400 ps step; after: commit 19959bd |
+| first conversion less the 380 ns train | | -0.036 / -0.076 LSB | -0.016 / 0.000 LSB | the same |
+| shortest train less the 380 ns train | | +0.036 / +0.119 LSB | +0.015 / +0.050 LSB | the same |
+| last two conversions of either train | 0.005 LSB | 0.002 / 0.006 LSB | 0.001 / 0.001 LSB | the same |
+
+The before runs stopped with a time step too small at their last time point, after every measure had been taken. The row is missed at ss by 0.0001 LSB, and with a 400 ps step it read 0.053 LSB at ss_lowcap and 0.035 LSB at ff (commit 509185b). What is left comes only at the shortest spacing, where a hit arrives 18 ns after the reset began, and its node has not been found. Each run takes about 650 s of analysis time under the present load.
+
 ### Model, logic and flow
 
 The density and model benches each simulate the currents on CAP against its voltage, the capacitance on CAP in charge and in discharge, the comparator's thresholds and delays against the input slope, and the steering edges with the charge they leave on CAP, and write the model's parameters. The density bench puts 20,000 hits uniform in phase through the model for code density. The model bench converts the six intervals of the conv bench in the model and on transistors. The two share no results, so the comparator-tail fault reruns only the density bench. The model's trip times lie within 0.06 of a code of the transistors' at every corner. A whole code differs by one at ss, where the 7.2 ns conversion trips close to a clock edge, and MAX differs by one at ff and ss_lowcap. The model runs with the RTL of the logic in Icarus, and the self-checking logic bench (`tests/rtl/mustra_logic_tb.sv`) sweeps the hit in 1 ps steps across both clock edges, drops hits into every state, holds and sticks the comparator, resets in every state, and checks every timestamp against the hit within 1 LSB. The control logic goes through the kit's stock OpenROAD flow (`flow/`) at sky130_fd_sc_hd's ss 100 C 1.60 V and ff -40 C 1.95 V corners with a 5 % derate, to 1,294 um2 of cells on a 70 x 70 um die. The flow's own LVS step fails as installed and is left out.

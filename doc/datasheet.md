@@ -104,6 +104,18 @@ Two mechanisms bowed the transfer, and both are mended where they arise. When th
 
 Before the change the line departure was taken in the core's configuration, which simulated the buffer's schematic; after it, in the whole circuit with every drawn block extracted. Over 30 mismatch samples at tt every calibrated error now lies within 1 LSB, 0.4 to 0.8 LSB, where one sample read 1.2 LSB before (doc/mismatch.md). At the crossed corner of fast devices at 1.62 V and 85 C the line departure reads -0.146 to +0.116 LSB (doc/crossed-corners.md).
 
+## Memory between conversions
+
+Each conversion disturbs the reference node VGN and the fast array's gate VGP, which recover over about a microsecond, so a conversion depends slightly on the hits before it. Packets arrive at random spacing, so this is a random error that calibration cannot remove. The hit_memory bench converts one 5.6 ns interval on the whole circuit and gives its trip time after the hit as a shift over the period, in LSB. The first conversion starts from the operating point (infinite rest), a train at 380 ns follows, and then a train at the shortest spacing, in which each hit comes in the first clock cycle after READY rises (228 ns at tt). Each train runs until its last two conversions agree within 0.005 LSB, and the spread of the three is held to 0.05 LSB.
+
+| figure | before, tt | before, ss | after, tt | after, ss | netlist | calibration |
+|---|---|---|---|---|---|---|
+| first conversion less the 380 ns train | -0.036 LSB | -0.076 LSB | -0.016 LSB | 0.000 LSB | extracted | before |
+| shortest train less the 380 ns train | +0.036 LSB | +0.119 LSB | +0.015 LSB | +0.050 LSB | extracted | before |
+| spread, max less min (0.05 LSB) | 0.072 LSB | 0.195 LSB | 0.031 LSB | 0.050 LSB | extracted | before |
+
+Before is the design as it stood at commit d5aef2d, run with a 400 ps maximum step. Those runs stopped with a time step too small at their last time point, after every measure had been taken, so `signoff sim` did not judge them. After is commit 19959bd with the bench's 100 ps step (`signoff sim signoff/mustra.toml hit_memory`). With the 400 ps step the design after the change read 0.029 LSB at tt and 0.050 LSB at ss (commit 509185b, the same caveat), so the step does not explain the change. The memory came from two kicks into VGN. The on-level follower's sinks sat near or in triode with their gates on VGN, and each fast gate edge that lifted VON pulled charge into VGN through them. The slow cascode sat in triode at the bottom of the swing, so the slow units' drain followed CAP by about 50 mV and carried charge into VGN for the whole discharge. The follower's sinks now have a diode of their own, and the VCN diode keeps the slow cascode saturated over most of the swing. What is left at ss, 0.050 LSB against the 0.05 LSB row, appears only at the shortest spacing, where a hit comes 18 ns after the reset began.
+
 ## Ratio trim
 
 TRIM[4:0] sets the fast current to 120 + TRIM/2 unit currents, from trim groups of 8, 4, 2 and 1 units and a half unit (two units in series) beside 120 base units in the common-centroid array. Each group is switched by its gates, so no switch sits in the fast path. At tt I_F runs from 46.6 uA at TRIM = 0 to 52.6 uA at TRIM = 31, with steps of 0.376 to 0.404 % of the nominal current, and every code's current exceeds the last at every corner and sample.
