@@ -72,7 +72,7 @@ Ccode1 code1 0 10f
 Ccode0 code0 0 10f
 
 .control
-save v(clk) v(hit) v(ready) v(xdut.chg) v(xdut.fcap_b) v(xdut.scap) v(xdut.comp)
+save v(clk) v(hit) v(ready) v(xdut.chg) v(xdut.scap) v(xdut.comp)
 tran 100p $&stop_time 0 $&max_step
 rusage time > hit_memory_cpu.txt
 

@@ -110,7 +110,7 @@ The trim bench tabulates I_F over the 32 codes at an operating point with CAP he
 
 ### Memory between conversions
 
-A conversion depended on the hits before it, because two circuits kicked the reference node VGN in every conversion and VGN, with the fast array's gate VGP behind it, took about a microsecond to recover. The on-level follower's sinks, near or in triode with their gates on VGN, pulled charge into it at each fast gate edge, and the slow cascode, in triode at the bottom of the swing, let the slow units' drain follow CAP. The follower's sinks now have a diode of their own (VGS) and VGN a 2.1 pF capacitor in place of their gates, and a shorter VCN diode keeps the slow cascode saturated over most of the swing. The slow current is 1 % lower at tt for it. doc/notes/hit-memory.md has the records.
+A conversion depended on the hits before it, because two circuits kicked the reference node VGN in every conversion and VGN, with the fast array's gate VGP behind it, took about a microsecond to recover. The on-level follower's sinks, near or in triode with their gates on VGN, pulled charge into it at each fast gate edge, and the slow cascode, in triode at the bottom of the swing, let the slow units' drain follow CAP. The follower's sinks now have a diode of their own (VGS) and VGN a 2.1 pF capacitor in place of their gates, and a shorter VCN diode keeps the slow cascode saturated over most of the swing. The slow current is 1 % lower at tt for it, and the transfer is straighter, because the slow current no longer follows CAP: the line departure reads -0.015 to +0.012 LSB at tt and -0.033 to +0.025 LSB at ff, against -0.053 to +0.044 and -0.090 to +0.071 LSB before (stretch bench, commit 19959bd). doc/notes/hit-memory.md has the records.
 
 The hit_memory bench converts a 5.6 ns interval on the whole circuit from the operating point, in a train at 380 ns and in a train at the shortest spacing (each hit in the first clock cycle after READY rises), and gives the spread of the trip time after the hit over the three, as a shift over the period.
 

@@ -38,6 +38,7 @@ The rows that the change can move were run once each on commit 19959bd, one benc
 | good conversions, calibrated error, bin width, dead time | tt, no mismatch | 6, 0.4 LSB, 121.2 ps, 308 ns | 6, 0.4 LSB, 125 ps, 304 ns | 6, 2 LSB, 115 to 135 ps, 340 ns |
 | line departure | tt | -0.053 to +0.044 LSB | -0.015 to +0.012 LSB | 0.1 LSB |
 | line departure | ff | -0.090 to +0.071 LSB | -0.033 to +0.025 LSB | 0.1 LSB |
+| line departure | ss | -0.037 to +0.031 LSB | -0.006 to +0.007 LSB | 0.1 LSB |
 | line departure | ss_lowcap | -0.053 to +0.039 LSB | -0.022 to +0.016 LSB | 0.1 LSB |
 | trim code and residual | ff | 9, 0.04 % | 8, 0.09 % | 1 to 30, 0.25 % |
 | ratio sigma / mean, 30 samples | tt | 0.59 % | 0.77 % | 1.2 % |
