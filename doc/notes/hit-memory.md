@@ -14,9 +14,9 @@ The bias nodes were recorded over these trains in a scratch copy of the bias wit
 Two groups pushed charge into VGN in every conversion, and the rest of its 68 gates only followed it.
 
 - The on-level follower's 16 sinks have their drains on VON, which sits at 0.23 V at tt and near 0 V at ss, so the sinks are near or in triode and have a large gate-drain capacitance. Each fast gate edge lifts VON by up to 22 mV, and 5.5 fC (tt) and 15 fC (ss) went into VGN at the end of the charge. This was the larger kick at ss.
-- The slow cascode sat in triode at the bottom of the swing, because VCN put the slow units' drain at 0.33 to 0.37 V, only 20 mV below CAP at VSTART. The drain then followed CAP by 45 to 75 mV through the whole discharge, and the slow units' gates and the drawn core's 8 fF of wire between VGN and that drain carried about 1.5 fC into VGN for some 180 ns. This was the larger kick at tt.
+- The slow cascode sat in triode at the bottom of the swing, because VCN put the slow units' drain at 0.32 V with CAP at VSTART, only 25 mV below it. The drain then followed CAP by 45 to 75 mV through the whole discharge, and the slow units' gates and the drawn core's 8 fF of wire between VGN and that drain carried about 1.5 fC into VGN for some 180 ns. This was the larger kick at tt.
 
-Both are stopped at their cause. The follower's sinks now take their gate from a diode of their own (VGS), fed by four PMOS units from PB, and a 2.1 pF MIM capacitor on VGN replaces their gate capacitance, so that VGN's filter pole and start-up are as before. The VCN diode is shortened from 7 um to 4.5 um, which puts the slow units' drain at 0.28 V and keeps the cascode saturated down to about CAP = 0.40 V. The drain's swing over CAP = 0.35 to 0.65 V fell from 48 to 7.5 mV at tt (11.5 mV at ff, 4 mV at ss), and the slow current's change over that range from 0.53 to 0.28 % at tt, at the cost of a slow current 1.0 % lower at tt (0.8 % at ss, 1.3 % at ff), because the slow units sit nearer their knee. The new diode adds 1.56 uA from the supply.
+Both are stopped at their cause. The follower's sinks now take their gate from a diode of their own (VGS), fed by four PMOS units from PB, and a 2.1 pF MIM capacitor on VGN replaces their gate capacitance, so that VGN's filter pole is as before. The VCN diode's length is cut from 7 um to 4.5 um, which puts the slow units' drain at 0.28 V and keeps the cascode saturated down to about CAP = 0.40 V. In a DC sweep of CAP and DUMP in a scratch copy, the drain's swing over 0.35 to 0.65 V fell from 48 to 7.5 mV at tt (65 to 11.5 mV at ff, 25 to 4 mV at ss), and the slow current's change over 0.33 to 0.65 V from 0.53 to 0.28 % at tt, at the cost of a slow current 1.0 % lower at tt (0.8 % at ss, 1.3 % at ff), because the slow units sit nearer their knee. The new diode adds 1.56 uA from the supply.
 
 | run | first conversion less 380 ns train | shortest train less 380 ns train | spread |
 |---|---|---|---|
