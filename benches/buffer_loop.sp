@@ -1,6 +1,7 @@
 Mustra buffer loop gain with the core on its output
 
 .include ../cells/mustra_bias.spice
+.include ../cells/mustra_vstart.spice
 .include ../cells/mustra_comparator.spice
 
 * supplies and references
@@ -47,11 +48,12 @@ rtrim2 trim_low trim2 500
 rtrim1 trim_low trim1 500
 rtrim0 trim_low trim0 500
 
-xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+xvstart vdd 0 vstart vstart_copy vstart_copy ivstart mustra_vstart
+xcore vdd 0 vgn vcn vcp cap dump vstart_copy fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd 0 cap dump fb ibuf fcap_b fdump_b mustra_buffer
 cibuf ibuf 0 20f
-xcomparator vdd 0 cap vstart comp icmp mustra_comparator
+xcomparator vdd 0 cap vstart_copy comp icmp mustra_comparator
 ccomp comp 0 5f
 cicmp icmp 0 20f
 

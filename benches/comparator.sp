@@ -1,6 +1,7 @@
 Mustra comparator delay and hysteresis
 
 .include ../cells/mustra_bias.spice
+.include ../cells/mustra_vstart.spice
 .include ../cells/mustra_comparator.spice
 
 .csparam vth={vdd/2}
@@ -15,7 +16,8 @@ riref iref_source 0 1g
 riref_series iref_source iref 1k
 
 * bias, with the buffer's tail diode on ibuf and the bias routes
-xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+xvstart vdd 0 vstart vstart_copy vstart_copy ivstart mustra_vstart
 xbuffer_diode ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 cibuf ibuf 0 20f
 cicmp icmp 0 20f
@@ -29,7 +31,7 @@ cinp inp 0 1p
 vstart startsrc 0 0.35
 rstart startsrc vstart 1k
 cstart vstart 0 1p
-xcomparator vddcmp 0 inp vstart comp icmp mustra_comparator
+xcomparator vddcmp 0 inp vstart_copy comp icmp mustra_comparator
 
 * logic input and route estimate
 ccomp comp 0 5f

@@ -1,5 +1,6 @@
 Mustra whole-circuit conversion at six intervals
 
+.include ../cells/mustra_channel.spice
 .include ../cells/mustra_top.spice
 
 * stimulus timing
@@ -62,10 +63,10 @@ Ccode1 code1 0 10f
 Ccode0 code0 0 10f
 
 .control
-save v(hit) v(ready) v(xdut.chg) v(xdut.fcap_b) v(xdut.scap) v(xdut.comp) v(xdut.cap) v(vstart) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(hit) v(ready) v(xdut.chg) v(xdut.xchannel.fcap_b) v(xdut.xchannel.scap) v(xdut.comp) v(xdut.xchannel.cap) v(xdut.xchannel.vstart_copy) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 100p $&stop_time 0 100p
 rusage time > conv_cpu.txt
-meas tran cap_peak max v(xdut.cap)
+meas tran cap_peak max v(xdut.xchannel.cap)
 
 * one line a conversion, edge times after the hit because echo keeps six digits
 * an edge that was not found stays at -1, so it lands before its hit
@@ -82,17 +83,17 @@ foreach k 1 2 3 4 5 6
   let steer_end = -1
   meas tran charge_start when v(xdut.chg)=$&vth rise=1 td=$&window_open
   meas tran charge_end when v(xdut.chg)=$&vth fall=1 td=$&hit_time
-  meas tran steer_start when v(xdut.fcap_b)=$&vth fall=1 td=$&window_open
-  meas tran steer_end when v(xdut.fcap_b)=$&vth rise=1 td=$&hit_time
+  meas tran steer_start when v(xdut.xchannel.fcap_b)=$&vth fall=1 td=$&window_open
+  meas tran steer_end when v(xdut.xchannel.fcap_b)=$&vth rise=1 td=$&hit_time
   meas tran ready_fall when v(ready)=$&vth fall=1 td=$&hit_time
   let slow_start = -1
   let trip = -1
   let cap_at_trip = -1
   let start_at_trip = -1
-  meas tran slow_start when v(xdut.scap)=$&vth rise=1 td=$&hit_time
+  meas tran slow_start when v(xdut.xchannel.scap)=$&vth rise=1 td=$&hit_time
   meas tran trip when v(xdut.comp)=$&vth fall=1 td=$&slow_start
-  meas tran cap_at_trip find v(xdut.cap) at=$&trip
-  meas tran start_at_trip find v(vstart) at=$&trip
+  meas tran cap_at_trip find v(xdut.xchannel.cap) at=$&trip
+  meas tran start_at_trip find v(xdut.xchannel.vstart_copy) at=$&trip
   meas tran ready_rise when v(ready)=$&vth rise=1 td=$&ready_fall
   let sample_time = ready_rise + 1n
   let bit6 = -1

@@ -40,14 +40,17 @@ rtrim1 trim_low trim1 50
 rtrim0 trim_low trim0 50
 
 * analogue blocks
-xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+xvstart vdd 0 vstart vstart_copy vstart_copy ivstart mustra_vstart
+xcore vdd 0 vgn vcn vcp cap dump vstart_copy fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd 0 cap dump dump ibuf fcap_b fdump_b mustra_buffer
-xcomparator vdd 0 held vstart comp icmp mustra_comparator
+xcomparator vdd 0 held vstart_copy comp icmp mustra_comparator
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst von mustra_drive
 ccomp comp 0 5f
 cbias_wire ibuf 0 20f
 cicmp_wire icmp 0 20f
+civstart_wire ivstart 0 20f
+ccopy_wire vstart_copy 0 20f
 
 * logic from its rtl
 aadc [clk rst_n hit comp] [d_clk d_rst_n d_hit d_comp] held_adc

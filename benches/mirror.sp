@@ -44,8 +44,9 @@ RTRIM1 trim_low trim1 500
 RTRIM0 trim_low trim0 500
 
 * bias and core
-XBIAS vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
-XCORE vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
+XBIAS vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+XVSTART vdd 0 vstart vstart_copy vstart_copy ivstart mustra_vstart
+XCORE vdd 0 vgn vcn vcp cap dump vstart_copy fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 
 * amplifier tail diodes as seen by ibuf and icmp
 VMIBUF vdd ibuf_top 0
@@ -73,6 +74,7 @@ let vcn_v = v(vcn)
 let vcp_v = v(vcp)
 let vgp_v = v(xcore.vgp)
 set vhigh = $&v(vdd)
+set copy_level = $&v(vstart_copy)
 set if_ref = $&if_mid
 set is_ref = $&is_mid
 if is_mid > 1e-7
@@ -115,8 +117,11 @@ alter vfdumpb dc = 0
 tran 10p 8n
 let t_tau = -1
 let t_settle = -1
-meas tran t_tau when v(cap)=0.33896 cross=1
-meas tran t_settle when v(cap)=0.349 cross=1
+* the levels are taken from the copy of vstart that the reset switch returns cap to
+let tau_level = $copy_level - ($copy_level - 0.32)*exp(-1)
+let settle_level = $copy_level - 1e-3
+meas tran t_tau when v(cap)=$&tau_level cross=1
+meas tran t_settle when v(cap)=$&settle_level cross=1
 let reset_tau_ns = (t_tau-1.05e-9)*1e9
 let reset_1mv_ns = (t_settle-1.05e-9)*1e9
 if t_tau > 1.05e-9

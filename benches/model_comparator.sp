@@ -54,8 +54,9 @@ iinput 0 inp pwl(0 0
 + {ramp_4-edge/2} 0 {ramp_4+edge/2} {cload*rise_4} {top_4-edge/2} {cload*rise_4} {top_4+edge/2} {-cload*fall_4}
 + {low_4-edge/2} {-cload*fall_4} {low_4+edge/2} {cload*return_slope} {back_4-edge/2} {cload*return_slope} {back_4+edge/2} 0)
 
-xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
-xcomparator vdd 0 inp vstart comp icmp mustra_comparator
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+xvstart vdd 0 vstart vstart_copy vstart_copy ivstart mustra_vstart
+xcomparator vdd 0 inp vstart_copy comp icmp mustra_comparator
 
 * loads: logic input and route, buffer bias diode, bias routes
 ccomp comp 0 5f
@@ -67,10 +68,10 @@ cicmp icmp 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(inp) v(vstart) v(comp)
+save v(inp) v(vstart_copy) v(comp)
 * a longer step moves the slow trips by a few tenths of a mV
 tran 100p $&stop_time 0 200p
-wrdata model_comparator.data v(inp) v(vstart) v(comp)
+wrdata model_comparator.data v(inp) v(vstart_copy) v(comp)
 rusage time > model_comparator_cpu.txt
 .endc
 

@@ -42,8 +42,9 @@ rtrim2 trim_low trim2 500
 rtrim1 trim_low trim1 500
 rtrim0 trim_low trim0 500
 
-xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+xvstart vdd 0 vstart vstart_copy vstart_copy ivstart mustra_vstart
+xcore vdd 0 vgn vcn vcp cap dump vstart_copy fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 
 * amplifier bias loads, as the buffer and comparator mirrors present them
 xbuffer_diode ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -62,11 +63,12 @@ let slow = i(vmdump)
 wrdata model_currents.data cap_v fast slow
 
 * reset switch closed, both currents dumped, cap swept across vstart
+* the copy of vstart sources and sinks about 30 uA at most, so the sweep stays within 8 mV
 alter vfcap dc = {vdd}
 alter vfdump dc = 0
 alter vrst dc = {vdd}
-dc vlevel 0.3 0.4 0.005
-let switch_v = v(cap) - v(vstart)
+dc vlevel 0.342 0.358 0.001
+let switch_v = v(cap) - v(vstart_copy)
 let reset = i(vmcap)
 wrdata model_reset.data switch_v reset
 rusage time > model_currents_cpu.txt

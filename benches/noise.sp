@@ -46,8 +46,9 @@ rtrim1 trim_low trim1 500
 rtrim0 trim_low trim0 500
 
 * bias and core
-xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+xvstart vdd 0 vstart vstart_copy vstart_copy ivstart mustra_vstart
+xcore vdd 0 vgn vcn vcp cap dump vstart_copy fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 
 * buffer on its own input, so that ibuf sees its real load
 vbufin bufin 0 0.55
@@ -57,7 +58,7 @@ cbufout bufout 0 150f
 * comparator 10 mV above vstart, in the state that the discharge ends
 vcompin compin 0 dc 0.36 ac 1
 rcompin compin inp 10
-xcomparator vdd 0 inp vstart comp icmp mustra_comparator
+xcomparator vdd 0 inp vstart_copy comp icmp mustra_comparator
 ccomp comp 0 5f
 
 * 1 kohm whose thermal noise gives kT at the run's temperature

@@ -1,6 +1,7 @@
 Mustra buffer loop stability, tracking and DUMP during the charge, on the core
 
 .include ../cells/mustra_bias.spice
+.include ../cells/mustra_vstart.spice
 .include ../cells/mustra_core.spice
 .include ../cells/mustra_buffer.spice
 .include ../cells/mustra_comparator.spice
@@ -66,15 +67,24 @@ rtrim2 trim_low trim2 500
 rtrim1 trim_low trim1 500
 rtrim0 trim_low trim0 500
 
-* core with its bias and the buffer
-xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
+* copy of vstart, its loop broken at its feedback pin in the same way
+rcopy_feedback vstart_copy copy_fb 0.1
+lcopy_break vstart_copy copy_fb 1G
+ccopy_break copy_fb copy_break_source 1
+vcopy_break copy_break_source 0 dc 0 ac 1
+
+* core with its bias, the copy of vstart and the buffer
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+xvstart vdd 0 vstart vstart_copy copy_fb ivstart mustra_vstart
+xcore vdd 0 vgn vcn vcp cap dump vstart_copy fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd_buf 0 cap dump fb ibuf fcap_b fdump_b mustra_buffer
 cibuf ibuf 0 20f
 cicmp icmp 0 20f
+civstart ivstart 0 20f
+ccopy vstart_copy 0 20f
 
 * comparator on cap, as in the whole circuit
-xcomparator vdd 0 cap vstart comp icmp mustra_comparator
+xcomparator vdd 0 cap vstart_copy comp icmp mustra_comparator
 ccomp comp 0 5f
 
 .control
@@ -84,6 +94,7 @@ set failures = 0
 * loop gain with the loop broken at the pair's feedback gate
 * idle has the reset switch closed and cap at vstart, the other loads hold cap near mid-swing
 alter rfeedback 1e12
+alter ccopy_break 1e-21
 set state = ( idle charge discharge )
 foreach slot 1 2 3
   alter vfcap dc = $&vdd_value
@@ -123,6 +134,35 @@ foreach slot 1 2 3
   set pm_$state[$slot] = $&pm
   echo "pm_{$state[$slot]}_deg = $&pm"
   echo "unity_gain_{$state[$slot]}_mhz = $&ugf_mhz"
+
+* the copy's loop on the same load, with the buffer's loop closed
+  alter rfeedback 0.1
+  alter cbreak 1e-21
+  alter rcopy_feedback 1e12
+  alter ccopy_break 1
+  ac dec 50 100k 10g
+  let loop = -v(vstart_copy)/v(copy_fb)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  let ugf = -1
+  let phase_ugf = -1000
+  meas ac ugf when loop_db=0 fall=1
+  meas ac phase_ugf find loop_phase when loop_db=0 fall=1
+  if ugf lt 0 or phase_ugf lt -900
+    set failures = "$failures + 1"
+  end
+  let pm = 180 + phase_ugf
+  if pm gt 180
+    let pm = pm - 360
+  end
+  let ugf_mhz = ugf/1e6
+  set copy_pm_$state[$slot] = $&pm
+  echo "copy_pm_{$state[$slot]}_deg = $&pm"
+  echo "copy_unity_gain_{$state[$slot]}_mhz = $&ugf_mhz"
+  alter rfeedback 1e12
+  alter cbreak 1
+  alter rcopy_feedback 0.1
+  alter ccopy_break 1e-21
 end
 
 * tracking over the swing, each load, reset switch open
@@ -225,9 +265,17 @@ end
 if $pm_discharge lt pm_worst
   let pm_worst = $pm_discharge
 end
+let copy_pm_worst = $copy_pm_idle
+if $copy_pm_charge lt copy_pm_worst
+  let copy_pm_worst = $copy_pm_charge
+end
+if $copy_pm_discharge lt copy_pm_worst
+  let copy_pm_worst = $copy_pm_discharge
+end
 echo "measure_failures = $&failures"
 if failures = 0
   echo "phase_margin_deg = $&pm_worst"
+  echo "copy_phase_margin_deg = $&copy_pm_worst"
 end
 .endc
 

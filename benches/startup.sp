@@ -24,15 +24,16 @@ rtrim2 trim2 0 50
 rtrim1 trim1 0 50
 rtrim0 trim0 0 50
 
-xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+xvstart vdd 0 vstart vstart_copy vstart_copy ivstart mustra_vstart
+xcore vdd 0 vgn vcn vcp cap dump vstart_copy fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd 0 cap dump dump ibuf fcap_b fdump_b mustra_buffer
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst von mustra_drive
-xcomparator vdd 0 cap vstart comp icmp mustra_comparator
+xcomparator vdd 0 cap vstart_copy comp icmp mustra_comparator
 ccomp comp 0 5f
 
 .control
-save v(vgn) v(vcn) v(vcp) v(xcore.vgp) v(ibuf) v(icmp) v(von) v(dump) v(cap)
+save v(vgn) v(vcn) v(vcp) v(xcore.vgp) v(ibuf) v(icmp) v(von) v(dump) v(cap) v(ivstart) v(vstart_copy) v(xvstart.filter)
 * every node starts at 0 V, as after power-up
 tran 10n $&stop_time 0 20n uic
 rusage time > startup_cpu.txt
@@ -41,7 +42,8 @@ rusage time > startup_cpu.txt
 let failures = 0
 let slowest = 0
 let vgp = v(xcore.vgp)
-foreach node vgn vcn vcp vgp ibuf icmp von dump
+let filter = v(xvstart.filter)
+foreach node vgn vcn vcp vgp ibuf icmp von dump ivstart filter vstart_copy
   let wave = $node
   let final = wave[length(wave)-1]
   let early = mean(wave[length(wave)-20,length(wave)-1])

@@ -1,6 +1,7 @@
 Mustra core stretch, charge time over discharge time
 
 .include ../cells/mustra_bias.spice
+.include ../cells/mustra_vstart.spice
 .include ../cells/mustra_buffer.spice
 .include ../cells/mustra_drive.spice
 .include ../cells/mustra_comparator.spice
@@ -66,13 +67,14 @@ rtrim1 trim_low trim1 50
 rtrim0 trim_low trim0 50
 
 * core with its bias, buffer and drive
-xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+xvstart vdd 0 vstart vstart_copy vstart_copy ivstart mustra_vstart
+xcore vdd 0 vgn vcn vcp cap dump vstart_copy fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd 0 cap dump dump ibuf fcap_b fdump_b mustra_buffer
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst von mustra_drive
 
 * comparator on cap, as in the whole circuit
-xcomparator vdd 0 cap vstart comp icmp mustra_comparator
+xcomparator vdd 0 cap vstart_copy comp icmp mustra_comparator
 ccomp comp 0 5f
 
 .control

@@ -56,11 +56,12 @@ vrstc rstc_source rstc_table pwl(0 0
 rrstc rstc_source rstc_b 50
 
 * core with its bias, buffer, drive and comparator
-xbias vdd 0 iref vgn vcn vcp ibuf icmp von mustra_bias
-xcore vdd 0 vgn vcn vcp cap dump vstart fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
+xbias vdd 0 iref vgn vcn vcp ibuf icmp von ivstart mustra_bias
+xvstart vdd 0 vstart vstart_copy vstart_copy ivstart mustra_vstart
+xcore vdd 0 vgn vcn vcp cap dump vstart_copy fcap_b fdump_b scap sdump rst trim4 trim3 trim2 trim1 trim0 mustra_core
 xbuffer vdd 0 cap dump dump ibuf fcap_b fdump_b mustra_buffer
 xdrive vdd 0 chg dis rstc_b fcap_b fdump_b scap sdump rst von mustra_drive
-xcomparator vdd 0 cap vstart comp icmp mustra_comparator
+xcomparator vdd 0 cap vstart_copy comp icmp mustra_comparator
 ccomp comp 0 5f
 
 .control

@@ -1,16 +1,10 @@
 .subckt mustra_top VDD VSS CLK RST_N HIT IREF VSTART READY CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
-xbias VDD VSS IREF VGN VCN VCP IBUF ICMP VON mustra_bias
-xcore VDD VSS VGN VCN VCP CAP DUMP VSTART FCAP_B FDUMP_B SCAP SDUMP RST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 mustra_core
-xbuffer VDD VSS CAP DUMP DUMP IBUF FCAP_B FDUMP_B mustra_buffer
-xcomparator VDD VSS CAP VSTART COMP ICMP mustra_comparator
-xdrive VDD VSS CHG DIS RSTC_B FCAP_B FDUMP_B SCAP SDUMP RST VON mustra_drive
+* the channel's analogue part, fed from the pins
+xchannel VDD VSS IREF VSTART CHG DIS RSTC_B COMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 mustra_channel
 
 * wire estimates
 Ccomp COMP VSS 5f ; comparator output route to the logic
-Cbias_wire IBUF VSS 20f ; bias routes across the block
-Cicmp_wire ICMP VSS 20f
-Cvon_wire VON VSS 20f ; on-level route to the drive
 
 * logic from its rtl
 * every bridge decides at vdd/2 exactly, because an unknown band clocks the rtl twice on one edge

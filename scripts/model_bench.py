@@ -24,6 +24,7 @@ DENSITY_SEED = 1
 MODEL_SOURCES = ["rtl/mustra_ctrl.sv", "model/mustra_analog.sv", "model/mustra_model_tb.sv"]
 INTERVALS_PS = [4005.0, 7995.0, 4800.0, 5600.0, 6400.0, 7200.0]
 TOP_INCLUDE = ".include ../cells/mustra_top.spice"
+CHANNEL_INCLUDE = ".include ../cells/mustra_channel.spice"
 OVERFLOW = 127
 
 # capacitance on cap: the charge ramp lasts nanoseconds and the discharge hundreds of them
@@ -510,8 +511,8 @@ def run_blocks(work, includes, vdd):
                      {"cload": f"{start_c:.6g}p", "up_slope": f"{up_slope:.6g}",
                       "down_slope": f"{down_slope:.6g}"})
     simulate(work, "model_comparator", deck)
-    wave = read_columns(work / "model_comparator.data", ["v(inp)", "v(vstart)", "v(comp)"])
-    comparator = comparator_figures(wave["time"], wave["v(inp)"], wave["v(vstart)"], wave["v(comp)"], vdd)
+    wave = read_columns(work / "model_comparator.data", ["v(inp)", "v(vstart_copy)", "v(comp)"])
+    comparator = comparator_figures(wave["time"], wave["v(inp)"], wave["v(vstart_copy)"], wave["v(comp)"], vdd)
     parameters["comparator_offset_mv"] = comparator["offset_mv"]
     parameters["comparator_hysteresis_mv"] = comparator["hysteresis_mv"]
     parameters["comparator_rise_slope_mv_ns"] = [slope for slope, _ in comparator["rise"]]
@@ -585,8 +586,11 @@ def transistor_conversions(work, includes, result):
     try:
         work.mkdir(parents=True, exist_ok=True)
         deck = deck_text(ROOT / "benches/conv.sp", includes)
-        if deck.count(TOP_INCLUDE) != 1:
-            raise MeasurementError(f"benches/conv.sp does not include the whole circuit as {TOP_INCLUDE!r}")
+        for include in (CHANNEL_INCLUDE, TOP_INCLUDE):
+            if deck.count(include) != 1:
+                raise MeasurementError(f"benches/conv.sp does not include the whole circuit as {include!r}")
+        # the generated top level carries the channel
+        deck = deck.replace(CHANNEL_INCLUDE, "")
         deck = deck.replace(TOP_INCLUDE, f".include {top_netlist(work, includes[1])}")
         simulate(work, "conv", deck)
         result["events"] = parse_events(work / "conv_events.txt")

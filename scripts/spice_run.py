@@ -12,7 +12,7 @@ import numpy as np
 
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ["mustra_bias", "mustra_core", "mustra_buffer", "mustra_comparator", "mustra_drive"]
+LEAF_CELLS = ["mustra_bias", "mustra_vstart", "mustra_core", "mustra_buffer", "mustra_comparator", "mustra_drive"]
 
 
 class MeasurementError(Exception):
@@ -89,8 +89,12 @@ def read_columns(path, names):
 
 
 def top_netlist(work, netlist_path):
-    """The whole circuit for a run folder, with the path of the logic's compiled RTL filled in."""
+    """The whole circuit for a run folder, the channel and the top level in one file, with the
+    path of the logic's compiled RTL filled in."""
+    channel = ROOT / "cells/mustra_channel.spice"
     top = ROOT / "cells/mustra_top.spice"
+    if not channel.is_file():
+        raise MeasurementError(f"{channel} is missing")
     logic = ROOT / "build/rtl/mustra_ctrl_cosim.vvp"
     if not logic.is_file():
         raise MeasurementError(f"{logic} is missing (make rtl)")
@@ -100,5 +104,5 @@ def top_netlist(work, netlist_path):
     if missing:
         raise MeasurementError("the bench's cell list lacks " + ", ".join(missing))
     path = Path(work) / "mustra_top.spice"
-    path.write_text(top.read_text().replace("$ROOT", str(ROOT)))
+    path.write_text(channel.read_text() + top.read_text().replace("$ROOT", str(ROOT)))
     return path

@@ -7,6 +7,7 @@ from spice_run import LEAF_CELLS, MeasurementError, top_netlist
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/mustra_channel.spice").write_text(".subckt mustra_channel\n.ends\n")
     (tmp_path / "cells/mustra_top.spice").write_text('sim_args=["$ROOT/build/rtl/mustra_ctrl_cosim.vvp"]\n')
     (tmp_path / "build/rtl").mkdir(parents=True)
     (tmp_path / "build/rtl/mustra_ctrl_cosim.vvp").write_text("")
@@ -21,14 +22,20 @@ def cells(path, names):
 
 def test_top_netlist_points_at_the_compiled_logic(project):
     top = top_netlist(project, cells(project / "cells.spice", LEAF_CELLS)).read_text()
-    assert top == f'sim_args=["{project}/build/rtl/mustra_ctrl_cosim.vvp"]\n'
+    assert top == f'.subckt mustra_channel\n.ends\nsim_args=["{project}/build/rtl/mustra_ctrl_cosim.vvp"]\n'
 
 
-@pytest.mark.parametrize("left_out", ["mustra_bias", "mustra_drive"])
+@pytest.mark.parametrize("left_out", ["mustra_bias", "mustra_vstart", "mustra_drive"])
 def test_top_netlist_needs_every_leaf_cell(project, left_out):
     netlist = cells(project / "cells.spice", [name for name in LEAF_CELLS if name != left_out])
     with pytest.raises(MeasurementError, match=left_out):
         top_netlist(project, netlist)
+
+
+def test_top_netlist_needs_the_channel(project):
+    (project / "cells/mustra_channel.spice").unlink()
+    with pytest.raises(MeasurementError, match="mustra_channel"):
+        top_netlist(project, cells(project / "cells.spice", LEAF_CELLS))
 
 
 def test_top_netlist_needs_the_compiled_logic(project):

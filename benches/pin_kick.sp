@@ -1,0 +1,172 @@
+Mustra trip-time shift when other ports' resets take charge out of the VSTART pin
+
+.include ../cells/mustra_channel.spice
+.include ../cells/mustra_top.spice
+.option klu
+
+* a converged train of 7.995 ns conversions, 88 periods apart. Slots 1 to 4 settle the train,
+* slots 5 and 8 are the undisturbed references, slot 6 has the kick before its hit and slot 7
+* the kick at its trip.
+.param period=4n edge=50p nudge=0.1p first_edge=49n slot=352n hit_width=20n delta=7.995n
+.param hit_1={first_edge-delta} hit_2={hit_1+slot} hit_3={hit_2+slot} hit_4={hit_3+slot}
+.param hit_5={hit_4+slot} hit_6={hit_5+slot} hit_7={hit_6+slot} hit_8={hit_7+slot}
+.param stop_time={hit_8+340n}
+
+* three ports' reset charge, 3 x 35 fC, in a pulse of about 1 ns
+.param kick_charge=105f kick_width=1n kick_edge=100p
+.param kick_current={kick_charge/(kick_width-kick_edge)}
+* the trip kick runs while cap falls through a band of 1.56 mV above 0.35 V, about the last
+* nanosecond before the comparator's threshold. Its current follows cap's slope, so that its
+* charge is exactly kick_charge at every corner.
+.param band_low=0.35 band_high=0.35156 band_edge=0.05m
+.param band_capacitance={kick_charge/(band_high-band_low)}
+
+.csparam vth={vdd/2} period_value={period} stop_time={stop_time} slot_value={slot} kick_charge={kick_charge}
+.csparam hit_1={hit_1} hit_2={hit_2} hit_3={hit_3} hit_4={hit_4}
+.csparam hit_5={hit_5} hit_6={hit_6} hit_7={hit_7} hit_8={hit_8}
+
+* supply and references
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd 0.2
+Iref vdd iref 1.5625u
+Rref_source vdd iref 1G
+Cref_pin iref 0 1p ; pad and route
+Vstart_source vstart_source 0 0.35
+Rstart vstart_source vstart 200
+Cstart vstart 0 10p ; reference decoupling
+
+* other ports' resets
+Vkick_meter vstart kick 0
+Ihit_kick kick 0 pwl(0 0 {hit_6-kick_width} 0 {hit_6-kick_width+kick_edge} {kick_current}
++ {hit_6-kick_edge} {kick_current} {hit_6} 0)
+Vtrip_gate trip_gate 0 pwl(0 0 {hit_7+100n} 0 {hit_7+101n} 1 {hit_7+340n} 1 {hit_7+341n} 0)
+Btrip_kick kick 0 i={band_capacitance}*max(-ddt(v(xdut.xchannel.cap)),0)*v(trip_gate)
++ *0.5*(tanh((v(xdut.xchannel.cap)-{band_low})/{band_edge})-tanh((v(xdut.xchannel.cap)-{band_high})/{band_edge}))
+
+* clock, reset and hit
+* every edge has a pwl corner exactly at vdd/2, where the bridges decide
+* a second corner 0.1 ps later on each rising edge: ngspice's first step after a corner is a tenth
+* of the gap to the next one, and the bridge only sees the crossing at that step
+Vclk clk_source 0 pwl(0 0 {1n-edge/2} 0 1n {vdd/2} {1n+nudge} {vdd/2+nudge*vdd/edge} {1n+edge/2} {vdd} {3n-edge/2} {vdd} 3n {vdd/2} {3n+edge/2} 0 {period} 0) r=0
+Rclk clk_source clk 50
+Vrst rst_source 0 pwl(0 0 {10.5n-edge/2} 0 10.5n {vdd/2} {10.5n+edge/2} {vdd})
+Rrst rst_source rst_n 50
+Vhit hit_source 0 pwl(0 0
++ {hit_1-edge/2} 0 {hit_1} {vdd/2} {hit_1+nudge} {vdd/2+nudge*vdd/edge} {hit_1+edge/2} {vdd} {hit_1+hit_width} {vdd} {hit_1+hit_width+edge} 0
++ {hit_2-edge/2} 0 {hit_2} {vdd/2} {hit_2+nudge} {vdd/2+nudge*vdd/edge} {hit_2+edge/2} {vdd} {hit_2+hit_width} {vdd} {hit_2+hit_width+edge} 0
++ {hit_3-edge/2} 0 {hit_3} {vdd/2} {hit_3+nudge} {vdd/2+nudge*vdd/edge} {hit_3+edge/2} {vdd} {hit_3+hit_width} {vdd} {hit_3+hit_width+edge} 0
++ {hit_4-edge/2} 0 {hit_4} {vdd/2} {hit_4+nudge} {vdd/2+nudge*vdd/edge} {hit_4+edge/2} {vdd} {hit_4+hit_width} {vdd} {hit_4+hit_width+edge} 0
++ {hit_5-edge/2} 0 {hit_5} {vdd/2} {hit_5+nudge} {vdd/2+nudge*vdd/edge} {hit_5+edge/2} {vdd} {hit_5+hit_width} {vdd} {hit_5+hit_width+edge} 0
++ {hit_6-edge/2} 0 {hit_6} {vdd/2} {hit_6+nudge} {vdd/2+nudge*vdd/edge} {hit_6+edge/2} {vdd} {hit_6+hit_width} {vdd} {hit_6+hit_width+edge} 0
++ {hit_7-edge/2} 0 {hit_7} {vdd/2} {hit_7+nudge} {vdd/2+nudge*vdd/edge} {hit_7+edge/2} {vdd} {hit_7+hit_width} {vdd} {hit_7+hit_width+edge} 0
++ {hit_8-edge/2} 0 {hit_8} {vdd/2} {hit_8+nudge} {vdd/2+nudge*vdd/edge} {hit_8+edge/2} {vdd} {hit_8+hit_width} {vdd} {hit_8+hit_width+edge} 0)
+Rhit hit_source hit 50
+
+* ratio trim at its nominal code 16
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+rtrim4 trim_high trim4 50
+rtrim3 trim_low trim3 50
+rtrim2 trim_low trim2 50
+rtrim1 trim_low trim1 50
+rtrim0 trim_low trim0 50
+
+xdut vdd 0 clk rst_n hit iref vstart ready code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 mustra_top
+
+* phy input pins and route
+Cready ready 0 10f
+Ccode6 code6 0 10f
+Ccode5 code5 0 10f
+Ccode4 code4 0 10f
+Ccode3 code3 0 10f
+Ccode2 code2 0 10f
+Ccode1 code1 0 10f
+Ccode0 code0 0 10f
+
+.control
+save v(ready) v(xdut.xchannel.scap) v(xdut.comp) v(xdut.xchannel.rst) v(xdut.xchannel.vstart_copy) v(vstart) i(vkick_meter)
+tran 200p $&stop_time 0 200p
+rusage time > pin_kick_cpu.txt
+
+* trip time after each hit, and the start level's residue 16 ns after each reset closes
+let failures = 0
+let residue_worst = 0
+foreach k 1 2 3 4 5 6 7 8
+  let hit_time = hit_$k
+  let slow_start = -1
+  let trip = -1
+  let ready_fall = -1
+  let ready_rise = -1
+  let reset_on = -1
+  meas tran slow_start when v(xdut.xchannel.scap)=$&vth rise=1 td=$&hit_time
+  meas tran trip when v(xdut.comp)=$&vth fall=1 td=$&slow_start
+  meas tran ready_fall when v(ready)=$&vth fall=1 td=$&hit_time
+  meas tran ready_rise when v(ready)=$&vth rise=1 td=$&ready_fall
+  meas tran reset_on when v(xdut.xchannel.rst)=$&vth rise=1 td=$&trip
+  if slow_start lt hit_time or trip lt slow_start or ready_rise lt ready_fall or reset_on lt trip
+    let failures = failures + 1
+  end
+  let trip_$k = trip - hit_time
+  let trip_ns = (trip - hit_time)*1e9
+  echo "trip_after_hit_$k = $&trip_ns"
+  if $k lt 8
+    let early = reset_on + 16n
+    let late = hit_$k + slot_value - 2n
+    let level_early = -1
+    let level_late = -1
+    meas tran level_early find v(xdut.xchannel.vstart_copy) at=$&early
+    meas tran level_late find v(xdut.xchannel.vstart_copy) at=$&late
+    if level_early lt 0 or level_late lt 0 or late lt early + 10n
+      let failures = failures + 1
+    end
+    let residue = abs(level_early - level_late)*1e6
+    if residue gt residue_worst
+      let residue_worst = residue
+    end
+  end
+end
+
+* charge of each kick
+let hit_charge = -1
+let trip_charge = -1
+let hit_from = hit_6 - 2n
+let trip_from = hit_7 + 90n
+let trip_to = hit_7 + 345n
+meas tran hit_charge integ i(vkick_meter) from=$&hit_from to=$&hit_6
+meas tran trip_charge integ i(vkick_meter) from=$&trip_from to=$&trip_to
+if abs(hit_charge/kick_charge - 1) gt 0.02 or abs(trip_charge/kick_charge - 1) gt 0.05
+  let failures = failures + 1
+end
+let hit_charge_fc = hit_charge*1e15
+let trip_charge_fc = trip_charge*1e15
+echo "hit_kick_fc = $&hit_charge_fc"
+echo "trip_kick_fc = $&trip_charge_fc"
+
+* the start level at each kick
+let dip_hit = -1
+let level_hit = -1
+let dip_from = hit_6 - 3n
+let dip_to = hit_6 + 5n
+meas tran dip_hit min v(xdut.xchannel.vstart_copy) from=$&dip_from to=$&dip_to
+meas tran level_hit find v(xdut.xchannel.vstart_copy) at=$&dip_from
+if dip_hit lt 0 or level_hit lt 0
+  let failures = failures + 1
+end
+
+echo "measure_failures = $&failures"
+if failures = 0
+  let reference = (trip_5 + trip_8)/2
+  let drift = (trip_8 - trip_5)/period_value
+  let shift_hit = (trip_6 - reference)/period_value
+  let shift_trip = (trip_7 - reference)/period_value
+  let dip_hit_mv = (level_hit - dip_hit)*1e3
+  echo "copy_dip_hit_mv = $&dip_hit_mv"
+  echo "copy_residue_16ns_uv = $&residue_worst"
+  echo "reference_drift_lsb = $&drift"
+  echo "shift_hit_lsb = $&shift_hit"
+  echo "shift_trip_lsb = $&shift_trip"
+end
+shell sed -n s/^Total.analysis.time..seconds./analysis_cpu_s/p pin_kick_cpu.txt
+.endc
+
+.end
