@@ -4,26 +4,30 @@ Mustra trip-time shift when other ports' resets take charge out of the VSTART pi
 .include ../cells/mustra_top.spice
 .option klu
 
-* a converged train of 7.995 ns conversions, 88 periods apart. Slots 1 to 4 settle the train,
-* slots 5 and 8 are the undisturbed references, slot 6 has the kick before its hit and slot 7
+* a converged train of 7.995 ns conversions, 88 periods apart. Slots 1 to 6 settle the train,
+* slots 7 and 10 are the undisturbed references, slot 8 has the kick before its hit and slot 9
 * the kick at its trip.
+* the train needs six slots at ss, where each conversion still moves the next by about half
+* of what the one before moved it
 .param period=4n edge=50p nudge=0.1p first_edge=49n slot=352n hit_width=20n delta=7.995n
 .param hit_1={first_edge-delta} hit_2={hit_1+slot} hit_3={hit_2+slot} hit_4={hit_3+slot}
 .param hit_5={hit_4+slot} hit_6={hit_5+slot} hit_7={hit_6+slot} hit_8={hit_7+slot}
-.param stop_time={hit_8+340n}
+.param hit_9={hit_8+slot} hit_10={hit_9+slot}
+.param stop_time={hit_10+340n}
 
 * three ports' reset charge, 3 x 35 fC, in a pulse of about 1 ns
 .param kick_charge=105f kick_width=1n kick_edge=100p
 .param kick_current={kick_charge/(kick_width-kick_edge)}
 * the trip kick runs while cap falls through a band of 1.56 mV above 0.35 V, about the last
 * nanosecond before the comparator's threshold. Its current follows cap's slope, so that its
-* charge is exactly kick_charge at every corner.
+* charge is exactly kick_charge at every corner, and it stops once the comparator has tripped,
+* before the reset brings cap back up through the band.
 .param band_low=0.35 band_high=0.35156 band_edge=0.05m
 .param band_capacitance={kick_charge/(band_high-band_low)}
 
 .csparam vth={vdd/2} period_value={period} stop_time={stop_time} slot_value={slot} kick_charge={kick_charge}
 .csparam hit_1={hit_1} hit_2={hit_2} hit_3={hit_3} hit_4={hit_4}
-.csparam hit_5={hit_5} hit_6={hit_6} hit_7={hit_7} hit_8={hit_8}
+.csparam hit_5={hit_5} hit_6={hit_6} hit_7={hit_7} hit_8={hit_8} hit_9={hit_9} hit_10={hit_10}
 
 * supply and references
 Vsupply vdd_source 0 {vdd}
@@ -37,10 +41,10 @@ Cstart vstart 0 10p ; reference decoupling
 
 * other ports' resets
 Vkick_meter vstart kick 0
-Ihit_kick kick 0 pwl(0 0 {hit_6-kick_width} 0 {hit_6-kick_width+kick_edge} {kick_current}
-+ {hit_6-kick_edge} {kick_current} {hit_6} 0)
-Vtrip_gate trip_gate 0 pwl(0 0 {hit_7+100n} 0 {hit_7+101n} 1 {hit_7+340n} 1 {hit_7+341n} 0)
-Btrip_kick kick 0 i={band_capacitance}*max(-ddt(v(xdut.xchannel.cap)),0)*v(trip_gate)
+Ihit_kick kick 0 pwl(0 0 {hit_8-kick_width} 0 {hit_8-kick_width+kick_edge} {kick_current}
++ {hit_8-kick_edge} {kick_current} {hit_8} 0)
+Vtrip_gate trip_gate 0 pwl(0 0 {hit_9+100n} 0 {hit_9+101n} 1 {hit_9+340n} 1 {hit_9+341n} 0)
+Btrip_kick kick 0 i=-{band_capacitance}*ddt(v(xdut.xchannel.cap))*v(trip_gate)*0.5*(1+tanh((v(xdut.comp)-{vdd/2})/0.05))
 + *0.5*(tanh((v(xdut.xchannel.cap)-{band_low})/{band_edge})-tanh((v(xdut.xchannel.cap)-{band_high})/{band_edge}))
 
 * clock, reset and hit
@@ -59,7 +63,9 @@ Vhit hit_source 0 pwl(0 0
 + {hit_5-edge/2} 0 {hit_5} {vdd/2} {hit_5+nudge} {vdd/2+nudge*vdd/edge} {hit_5+edge/2} {vdd} {hit_5+hit_width} {vdd} {hit_5+hit_width+edge} 0
 + {hit_6-edge/2} 0 {hit_6} {vdd/2} {hit_6+nudge} {vdd/2+nudge*vdd/edge} {hit_6+edge/2} {vdd} {hit_6+hit_width} {vdd} {hit_6+hit_width+edge} 0
 + {hit_7-edge/2} 0 {hit_7} {vdd/2} {hit_7+nudge} {vdd/2+nudge*vdd/edge} {hit_7+edge/2} {vdd} {hit_7+hit_width} {vdd} {hit_7+hit_width+edge} 0
-+ {hit_8-edge/2} 0 {hit_8} {vdd/2} {hit_8+nudge} {vdd/2+nudge*vdd/edge} {hit_8+edge/2} {vdd} {hit_8+hit_width} {vdd} {hit_8+hit_width+edge} 0)
++ {hit_8-edge/2} 0 {hit_8} {vdd/2} {hit_8+nudge} {vdd/2+nudge*vdd/edge} {hit_8+edge/2} {vdd} {hit_8+hit_width} {vdd} {hit_8+hit_width+edge} 0
++ {hit_9-edge/2} 0 {hit_9} {vdd/2} {hit_9+nudge} {vdd/2+nudge*vdd/edge} {hit_9+edge/2} {vdd} {hit_9+hit_width} {vdd} {hit_9+hit_width+edge} 0
++ {hit_10-edge/2} 0 {hit_10} {vdd/2} {hit_10+nudge} {vdd/2+nudge*vdd/edge} {hit_10+edge/2} {vdd} {hit_10+hit_width} {vdd} {hit_10+hit_width+edge} 0)
 Rhit hit_source hit 50
 
 * ratio trim at its nominal code 16
@@ -85,13 +91,13 @@ Ccode0 code0 0 10f
 
 .control
 save v(ready) v(xdut.xchannel.scap) v(xdut.comp) v(xdut.xchannel.rst) v(xdut.xchannel.vstart_copy) v(vstart) i(vkick_meter)
-tran 200p $&stop_time 0 200p
+tran 400p $&stop_time 0 400p
 rusage time > pin_kick_cpu.txt
 
 * trip time after each hit, and the start level's residue 16 ns after each reset closes
 let failures = 0
 let residue_worst = 0
-foreach k 1 2 3 4 5 6 7 8
+foreach k 1 2 3 4 5 6 7 8 9 10
   let hit_time = hit_$k
   let slow_start = -1
   let trip = -1
@@ -109,7 +115,7 @@ foreach k 1 2 3 4 5 6 7 8
   let trip_$k = trip - hit_time
   let trip_ns = (trip - hit_time)*1e9
   echo "trip_after_hit_$k = $&trip_ns"
-  if $k lt 8
+  if $k lt 10
     let early = reset_on + 16n
     let late = hit_$k + slot_value - 2n
     let level_early = -1
@@ -129,12 +135,12 @@ end
 * charge of each kick
 let hit_charge = -1
 let trip_charge = -1
-let hit_from = hit_6 - 2n
-let trip_from = hit_7 + 90n
-let trip_to = hit_7 + 345n
-meas tran hit_charge integ i(vkick_meter) from=$&hit_from to=$&hit_6
+let hit_from = hit_8 - 2n
+let trip_from = hit_9 + 90n
+let trip_to = hit_9 + 345n
+meas tran hit_charge integ i(vkick_meter) from=$&hit_from to=$&hit_8
 meas tran trip_charge integ i(vkick_meter) from=$&trip_from to=$&trip_to
-if abs(hit_charge/kick_charge - 1) gt 0.02 or abs(trip_charge/kick_charge - 1) gt 0.05
+if abs(hit_charge/kick_charge - 1) gt 0.02 or abs(trip_charge/kick_charge - 1) gt 0.02
   let failures = failures + 1
 end
 let hit_charge_fc = hit_charge*1e15
@@ -145,8 +151,8 @@ echo "trip_kick_fc = $&trip_charge_fc"
 * the start level at each kick
 let dip_hit = -1
 let level_hit = -1
-let dip_from = hit_6 - 3n
-let dip_to = hit_6 + 5n
+let dip_from = hit_8 - 3n
+let dip_to = hit_8 + 5n
 meas tran dip_hit min v(xdut.xchannel.vstart_copy) from=$&dip_from to=$&dip_to
 meas tran level_hit find v(xdut.xchannel.vstart_copy) at=$&dip_from
 if dip_hit lt 0 or level_hit lt 0
@@ -155,10 +161,10 @@ end
 
 echo "measure_failures = $&failures"
 if failures = 0
-  let reference = (trip_5 + trip_8)/2
-  let drift = (trip_8 - trip_5)/period_value
-  let shift_hit = (trip_6 - reference)/period_value
-  let shift_trip = (trip_7 - reference)/period_value
+  let reference = (trip_7 + trip_10)/2
+  let drift = (trip_10 - trip_7)/period_value
+  let shift_hit = (trip_8 - reference)/period_value
+  let shift_trip = (trip_9 - reference)/period_value
   let dip_hit_mv = (level_hit - dip_hit)*1e3
   echo "copy_dip_hit_mv = $&dip_hit_mv"
   echo "copy_residue_16ns_uv = $&residue_worst"

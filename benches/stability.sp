@@ -48,7 +48,8 @@ rrst rst_source rst 500
 * 1 GH sets cap's operating point and leaves it floating above a few hz, as the core does.
 * Its current does not change measurably in the transient.
 vcap cap_source 0 dc 0.35
-lcap cap_source cap 1G
+lcap cap_source cap_hold 1G
+rcap_hold cap_hold cap 0.1
 
 * loop break at the buffer's feedback pin
 * rfeedback is the wire from dump to fb, opened for the ac analysis, where lbreak carries the
@@ -96,6 +97,12 @@ set failures = 0
 alter rfeedback 1e12
 alter ccopy_break 1e-21
 set state = ( idle charge discharge )
+
+* the idle cap sits at the copy's level, so that the hold carries no current through the
+* reset switch
+op
+let copy_level = v(vstart_copy)
+set copy_level = $&copy_level
 foreach slot 1 2 3
   alter vfcap dc = $&vdd_value
   alter vfdump dc = 0
@@ -105,7 +112,7 @@ foreach slot 1 2 3
   alter vcap dc = 0.55
   if $slot = 1
     alter vrst dc = $&vdd_value
-    alter vcap dc = 0.35
+    alter vcap dc = $copy_level
   end
   if $slot = 2
     alter vfcap dc = 0
@@ -211,7 +218,10 @@ alter vfdump dc = 0
 alter vscap dc = 0
 alter vsdump dc = $&vdd_value
 alter vrst dc = $&vdd_value
-alter vcap dc = 0.35
+alter vcap dc = $copy_level
+* the transient leaves cap to the reset switch. A 1 GH hold that carries even a small current
+* stops the first time step.
+alter rcap_hold 1e12
 save v(cap) v(dump) v(fcap_b) v(fdump_b) i(vbuffer)
 tran 10p $&stop_time 0 20p
 let lag = (v(dump)-v(cap))*1000
