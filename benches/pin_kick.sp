@@ -18,12 +18,9 @@ Mustra trip-time shift when other ports' resets take charge out of the VSTART pi
 * three ports' reset charge, 3 x 35 fC, in a pulse of about 1 ns
 .param kick_charge=105f kick_width=1n kick_edge=100p
 .param kick_current={kick_charge/(kick_width-kick_edge)}
-* the trip kick runs while cap falls through a band of 1.56 mV above 0.35 V, about the last
-* nanosecond before the comparator's threshold. Its current follows cap's slope, so that its
-* charge is exactly kick_charge at every corner, and it stops once the comparator has tripped,
-* before the reset brings cap back up through the band.
-.param band_low=0.35 band_high=0.35156 band_edge=0.05m
-.param band_capacitance={kick_charge/(band_high-band_low)}
+* the trip kick follows cap through a band centred 1 mV above the comparator's reference, which
+* cap crosses in about 1 ns, a few ns before the comparator trips
+.param band_offset=1m band_width=0.6m
 
 .csparam vth={vdd/2} period_value={period} stop_time={stop_time} slot_value={slot} kick_charge={kick_charge}
 .csparam hit_1={hit_1} hit_2={hit_2} hit_3={hit_3} hit_4={hit_4}
@@ -43,9 +40,16 @@ Cstart vstart 0 10p ; reference decoupling
 Vkick_meter vstart kick 0
 Ihit_kick kick 0 pwl(0 0 {hit_8-kick_width} 0 {hit_8-kick_width+kick_edge} {kick_current}
 + {hit_8-kick_edge} {kick_current} {hit_8} 0)
-Vtrip_gate trip_gate 0 pwl(0 0 {hit_9+100n} 0 {hit_9+101n} 1 {hit_9+340n} 1 {hit_9+341n} 0)
-Btrip_kick kick 0 i=-{band_capacitance}*ddt(v(xdut.xchannel.cap))*v(trip_gate)*0.5*(1+tanh((v(xdut.comp)-{vdd/2})/0.05))
-+ *0.5*(tanh((v(xdut.xchannel.cap)-{band_low})/{band_edge})-tanh((v(xdut.xchannel.cap)-{band_high})/{band_edge}))
+* cap's fall through the band steps a held voltage from 0 to 1 V, and the current that charges
+* the held capacitor is taken out of the pin. Its charge is exactly kick_charge at every corner,
+* and the hold keeps the reset and the next charge from giving it back.
+Vtrip_gate trip_gate 0 pwl(0 0 {hit_9+100n} 0 {hit_9+101n} 1)
+Btrip_step trip_step 0 v=v(trip_gate)*0.5*(1-tanh((v(xdut.xchannel.cap)-v(xdut.xchannel.vstart_copy)-{band_offset})/{band_width}))
+Btrip_hold 0 trip_held i=1e-2*max(v(trip_step)-v(trip_held),0)
+Vtrip_meter trip_held trip_capacitor 0
+Ctrip trip_capacitor 0 {kick_charge}
+Rtrip_held trip_held 0 1e10 ; gives the held node an operating point
+Ftrip_kick kick 0 vtrip_meter 1
 
 * clock, reset and hit
 * every edge has a pwl corner exactly at vdd/2, where the bridges decide
@@ -90,7 +94,7 @@ Ccode1 code1 0 10f
 Ccode0 code0 0 10f
 
 .control
-save v(ready) v(xdut.xchannel.scap) v(xdut.comp) v(xdut.xchannel.rst) v(xdut.xchannel.vstart_copy) v(vstart) i(vkick_meter)
+save v(ready) v(xdut.xchannel.scap) v(xdut.comp) v(xdut.xchannel.rst) v(xdut.xchannel.vstart_copy) v(vstart) i(vkick_meter) v(trip_held)
 tran 400p $&stop_time 0 400p
 rusage time > pin_kick_cpu.txt
 
@@ -134,12 +138,12 @@ end
 
 * charge of each kick
 let hit_charge = -1
-let trip_charge = -1
+let held_end = -1
 let hit_from = hit_8 - 2n
-let trip_from = hit_9 + 90n
 let trip_to = hit_9 + 345n
 meas tran hit_charge integ i(vkick_meter) from=$&hit_from to=$&hit_8
-meas tran trip_charge integ i(vkick_meter) from=$&trip_from to=$&trip_to
+meas tran held_end find v(trip_held) at=$&trip_to
+let trip_charge = held_end*kick_charge
 if abs(hit_charge/kick_charge - 1) gt 0.02 or abs(trip_charge/kick_charge - 1) gt 0.02
   let failures = failures + 1
 end

@@ -11,11 +11,12 @@ A static 5-bit input, TRIM, sets the fast current to 120 + TRIM/2 unit currents,
 ```
  IREF --> bias --VGN,VCN,VCP--> core -------------------------------------------+
            |                    | 120 + TRIM/2 PMOS units - I_F -> steer ------+-> CAP | DUMP
-           | IBUF, ICMP, VON    |   4 NMOS units - I_S -> steer ---------------+-> CAP | DUMP
-           |                    | reset switch CAP <- VSTART,  C = 1 pF         |
+           | IBUF, ICMP, VON,   |   4 NMOS units - I_S -> steer ---------------+-> CAP | DUMP
+           | IVSTART            | reset switch CAP <- copy,    C = 1 pF         |
            |                    +----------- CAP ------------------ DUMP -------+
            +--> buffer (IN = CAP, OUT = FB = DUMP, replica of I_F steered off OUT in the charge)
-           +--> comparator (CAP against VSTART) --> COMP
+           +--> comparator (CAP against the copy) --> COMP
+           +--> copy of VSTART (pin filter, slow level loop, nfet follower) --> copy
  CLK, RST_N, HIT, COMP --> control logic --> CHG, DIS, RSTC_B --> drive (fast gates low at VON) --> switches
                                         +--> CODE[6:0], READY
 ```
@@ -195,7 +196,7 @@ make test
 
 | path | content |
 |---|---|
-| `cells/` | one SPICE subcircuit for each analogue block, and `mustra_top.spice`, which joins them with the logic |
+| `cells/` | one SPICE subcircuit for each analogue block, `mustra_channel.spice`, which joins them into one channel's analogue part, and `mustra_top.spice`, which feeds one channel from the pins and adds the logic |
 | `layout/` | the klayout.db scripts that draw the core, the buffer and the comparator, and the script that plots a drawn block |
 | `rtl/` | control logic in SystemVerilog and its d_cosim wrapper |
 | `model/` | the real-number model of the analogue part, its testbench, and its typical parameters |

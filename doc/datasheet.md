@@ -126,6 +126,34 @@ The limit on the residual is 0.25 %, half a step and margin, and the chosen code
 
 ![stretch against trim code at tt](trim.png)
 
+## Channel and start-voltage copy
+
+One channel's analogue part is the level mustra_channel: its own bias block, its own copy of VSTART, the core, the buffer, the comparator and the drive. mustra_top is one channel fed from the IREF and VSTART pins, with the single-channel logic, and its ports are unchanged. The quad places four channels on one reference current and one VSTART pin and copies the channel as it stands.
+
+| port of mustra_channel | direction | description |
+|---|---|---|
+| VDD, VSS | supply | |
+| IREF | input | the channel's reference current, 1.5625 uA, sunk by its bias block |
+| VSTART | input | start voltage from the pin |
+| CHG, DIS, RSTC_B | input | charge, discharge and reset commands from the logic |
+| COMP | output | comparator, low once CAP is below the start level |
+| TRIM4 to TRIM0 | input, static | ratio trim |
+
+The reset switch returns CAP to the channel's copy of VSTART, and the comparator compares CAP against the same copy. A reset closes with CAP 16 to 24 mV below the start level and takes about 35 fC, so on a shared pin each port's reset would move the other ports' start level at random times. The copy (mustra_vstart) filters the pin through 250 kohm and 2 pF. A slow loop, with its unity gain near 0.17 MHz and 89 deg of phase margin, holds the copy at the filtered level through an nfet follower, and the follower alone answers the channel's own reset. Its 25 uA return CAP and the copy from a 7 mV dip to within about 40 uV 16 ns after the reset closes, which is before a new hit can start a charge. The copy sits 4.6 mV above the pin at tt and draws about 35 uA from its own sink of the bias block.
+
+The pin-kick bench takes three ports' reset charge, 105 fC in a pulse of about 1 ns, out of the VSTART pin (200 ohm source, 10 pF decoupling) while the channel converts 7.995 ns intervals in a train 352 ns apart. One conversion has the charge taken in the nanosecond before its hit, the next while CAP falls through a band centred 1 mV above the comparator's reference, a few ns before the trip. Each shift is that conversion's trip time less the mean of two undisturbed conversions, one before and one after, over the clock period, so it is in bins of the input. The figures are schematic for the bias and the copy and extracted for the core, buffer and comparator, before calibration.
+
+| figure | limit | before, tt | before, ss | after, tt | after, ss |
+|---|---|---|---|---|---|
+| shift, charge taken before the hit | 0.1 LSB | -0.951 LSB | -0.934 LSB | HIT_TT | HIT_SS |
+| shift, charge taken before the trip | 0.1 LSB | +0.320 LSB | +0.379 LSB | TRIP_TT | TRIP_SS |
+| undisturbed conversions, after less before | 0.01 LSB | +0.008 LSB | +0.018 LSB | REF_TT | REF_SS |
+| start level's dip at the hit | | 7.9 mV | 7.9 mV | DIP_TT | DIP_SS |
+| start level 16 ns after a reset, less its settled level | | 4 uV | 6 uV | RES_TT | RES_SS |
+| ngspice analysis time | | 419 s | 403 s | CPU_TT | CPU_SS |
+
+The before figures come from the bench run on the parent commit bd55c44, where the start level is the pin itself, with four settling conversions instead of six and a trip kick taken while CAP fell from 0.3516 to 0.35 V with a current proportional to its slope (106.7 fC at tt, 104.3 fC at ss). The undisturbed conversions differed by 0.018 LSB at ss there, so the train did not converge, and the bench now settles six. The after figures come from the pin-kick bench of commit COMMIT at tt and ss (`signoff sim`, one run each, side by side with one other run). Today's single channel and the design review measured the charge before the hit at about -1.1 LSB with a slightly different pulse.
+
 ## Power
 
 At 1.8 V, 27 C and one hit per microsecond the total is 0.541 mW (extracted, tt), against the 0.8 mW limit.
