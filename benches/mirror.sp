@@ -114,7 +114,7 @@ end
 alter rcap = 1e12
 alter vfcapb dc = $vhigh
 alter vfdumpb dc = 0
-tran 10p 8n
+tran 10p 30n
 let t_tau = -1
 let t_settle = -1
 * the levels are taken from the copy of vstart that the reset switch returns cap to

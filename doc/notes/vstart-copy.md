@@ -9,3 +9,5 @@ The stability bench held CAP through 1 GH to 0.35 V while the reset switch tied 
 The pin-kick bench's trip kick first took a current proportional to CAP's falling slope, rectified, while CAP passed a band above 0.35 V. The rectifier turned CAP's small wiggles inside the band into charge, and the kick read 110.6 fC instead of 105 fC. The current now follows the slope unrectified, which integrates to exactly the band's width times its capacitance, and it stops when the comparator output falls, before the reset brings CAP back through the band.
 
 With four settling conversions the train had not converged at ss. The undisturbed conversions before and after the two disturbed ones differed by 0.018 LSB against the 0.01 LSB limit on the parent design (pin-kick bench at ss, parent commit bd55c44), so the bench settles six.
+
+The mirror bench's reset transient lasted 8 ns, enough for the reset switch alone on an ideal 100 ohm source. With the copy behind the switch, CAP came from 30 mV below to within 1 mV in 8.3 ns, so the 1 mV measure found nothing and voided the run, the ratio's row with it. The transient now runs for 30 ns. Runs: mirror bench at tt, before and after the change, on the working tree of commit 4792a67.
