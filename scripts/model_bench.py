@@ -513,6 +513,8 @@ def run_blocks(work, includes, vdd):
     simulate(work, "model_comparator", deck)
     wave = read_columns(work / "model_comparator.data", ["v(inp)", "v(vstart_copy)", "v(comp)"])
     comparator = comparator_figures(wave["time"], wave["v(inp)"], wave["v(vstart_copy)"], wave["v(comp)"], vdd)
+    # cap resets to the channel's copy of vstart, a few mV from the pin
+    parameters["vstart_v"] = float(np.median(wave["v(vstart_copy)"]))
     parameters["comparator_offset_mv"] = comparator["offset_mv"]
     parameters["comparator_hysteresis_mv"] = comparator["hysteresis_mv"]
     parameters["comparator_rise_slope_mv_ns"] = [slope for slope, _ in comparator["rise"]]
