@@ -11,3 +11,5 @@ The pin-kick bench's trip kick first took a current proportional to CAP's fallin
 With four settling conversions the train had not converged at ss. The undisturbed conversions before and after the two disturbed ones differed by 0.018 LSB against the 0.01 LSB limit on the parent design (pin-kick bench at ss, parent commit bd55c44), so the bench settles six.
 
 The mirror bench's reset transient lasted 8 ns, enough for the reset switch alone on an ideal 100 ohm source. With the copy behind the switch, CAP came from 30 mV below to within 1 mV in 8.3 ns, so the 1 mV measure found nothing and voided the run, the ratio's row with it. The transient now runs for 30 ns. Runs: mirror bench at tt, before and after the change, on the working tree of commit 4792a67.
+
+The model took its start level as the pin's 0.35 V. With the copy about 5 mV above the pin, the model's trip in the steering block simulation came 2.8 ns after the transistors' (steering_trip_error_ps 2799 against 55 on the parent) and the model's INL read 0.149 LSB against 0.096 (density bench at tt, tree of commit 9ab5f4b and the parent's sign-off). The model now takes the copy's level from the comparator block simulation, which gives -1696 ps and 0.130 LSB (density bench at tt, commit ae44ca0). What is left comes from the copy's own dip of about 5 mV when the reset switch opens at the hit, which CAP partly keeps, so the fitted start step grew from -1.3 to -6.2 mV. It is the same in every conversion.
