@@ -139,7 +139,7 @@ One channel's analogue part is the level mustra_channel: its own bias block, its
 | COMP | output | comparator, low once CAP is below the start level |
 | TRIM4 to TRIM0 | input, static | ratio trim |
 
-The reset switch returns CAP to the channel's copy of VSTART, and the comparator compares CAP against the same copy. A reset closes with CAP 16 to 24 mV below the start level and takes about 35 fC, so on a shared pin each port's reset would move the other ports' start level at random times. The copy (mustra_vstart) filters the pin through 250 kohm and 2 pF. A slow loop, with its unity gain near 0.17 MHz, holds the copy at the filtered level through an nfet follower, and the follower alone answers the channel's own reset. Its 25 uA return CAP and the copy from the reset's dip of about 7 mV within the 16 ns before a new hit can start a charge. The loop's phase margin is 89.1 deg at tt over the idle, charge and discharge loads (stability bench, commit 0c32922, own row at 60 deg). The copy sits 5.1 mV above the pin at tt and 6.6 mV at ss, and its branches carry about 35 uA from its own sink of the bias block. It raises the total power at 1.8 V, 27 C and one hit per microsecond from 0.541 to 0.603 mW, the analogue part from 0.359 to 0.421 mW (power bench at tt, commit 4792a67), so four channels draw about 2.4 mW before the reference distributor.
+The reset switch returns CAP to the channel's copy of VSTART, and the comparator compares CAP against the same copy. A reset closes with CAP 16 to 24 mV below the start level and takes about 35 fC, so on a shared pin each port's reset would move the other ports' start level at random times. The copy (mustra_vstart) filters the pin through 250 kohm and 2 pF. A slow loop, with its unity gain near 0.17 MHz, holds the copy at the filtered level through an nfet follower, and the follower alone answers the channel's own reset. Its 25 uA return CAP and the copy from the reset's dip of about 7 mV to within 64 uV at tt and 100 uV at ss in the 16 ns before a new hit can start a charge (table below). The loop's phase margin is 89.1 deg at tt over the idle, charge and discharge loads (stability bench, commit 0c32922, own row at 60 deg). The copy sits 5.1 mV above the pin at tt and 6.6 mV at ss, and its branches carry about 35 uA from its own sink of the bias block. It raises the total power at 1.8 V, 27 C and one hit per microsecond from 0.541 to 0.603 mW, the analogue part from 0.359 to 0.421 mW (power bench at tt, commit 4792a67), so four channels draw about 2.4 mW before the reference distributor.
 
 The pin-kick bench takes three ports' reset charge, 105 fC in a pulse of about 1 ns, out of the VSTART pin (200 ohm source, 10 pF decoupling) while the channel converts 7.995 ns intervals in a train 352 ns apart. One conversion has the charge taken in the nanosecond before its hit, the next while CAP falls through a band centred 1 mV above the comparator's reference, a few ns before the trip. Each shift is that conversion's trip time less the mean of two undisturbed conversions, one before and one after, over the clock period, so it is in bins of the input. The figures are schematic for the bias and the copy and extracted for the core, buffer and comparator, before calibration.
 
