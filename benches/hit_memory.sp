@@ -72,7 +72,7 @@ Ccode1 code1 0 10f
 Ccode0 code0 0 10f
 
 .control
-save v(clk) v(hit) v(ready) v(xdut.chg) v(xdut.scap) v(xdut.comp)
+save v(clk) v(hit) v(ready) v(xdut.chg) v(xdut.xchannel.scap) v(xdut.comp)
 tran 100p $&stop_time 0 $&max_step
 rusage time > hit_memory_cpu.txt
 
@@ -109,7 +109,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     meas tran hit_time when v(hit)=$&vth rise=1 td=$&hit_search
     meas tran charge_start when v(xdut.chg)=$&vth rise=1 td=$&hit_search
     meas tran charge_end when v(xdut.chg)=$&vth fall=1 td=$&charge_start
-    meas tran slow_start when v(xdut.scap)=$&vth rise=1 td=$&discharge_edge
+    meas tran slow_start when v(xdut.xchannel.scap)=$&vth rise=1 td=$&discharge_edge
     meas tran trip when v(xdut.comp)=$&vth fall=1 td=$&slow_start
     meas tran ready_rise when v(ready)=$&vth rise=1 td=$&ready_fall
     if ready_fall lt search or discharge_edge gt ready_fall or charge_end lt charge_start
