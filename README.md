@@ -121,7 +121,7 @@ The hit_memory bench converts a 5.6 ns interval on the whole circuit from the op
 | shortest train less the 380 ns train | | +0.036 / +0.119 LSB | +0.015 / +0.050 LSB | the same |
 | last two conversions of either train | 0.005 LSB | 0.002 / 0.006 LSB | 0.001 / 0.001 LSB | the same |
 
-The before runs stopped with a time step too small at their last time point, after every measure had been taken. The row is missed at ss by 0.0001 LSB and at ss_lowcap, where it reads 0.053 LSB (commit 19959bd), and with a 400 ps step it read 0.035 LSB at ff (commit 509185b). What is left comes only at the shortest spacing, where a hit arrives 18 ns after the reset began, and its node has not been found. Each run takes about 650 s of analysis time under the present load.
+The before runs stopped with a time step too small at their last time point, after every measure had been taken. The row is missed at ss by 0.0001 LSB and at ss_lowcap, where it reads 0.053 LSB (commit 19959bd). At ff it reads 0.038 LSB (commit 79548d6, whose circuit and bench differ from 19959bd only in the nodes saved). What is left comes only at the shortest spacing, where a hit arrives 18 ns after the reset began, and its node has not been found. Each run takes about 650 s of analysis time under the present load.
 
 ### Model, logic and flow
 

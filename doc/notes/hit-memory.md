@@ -29,6 +29,7 @@ Both are stopped at their cause. The follower's sinks now take their gate from a
 | tt, commit 19959bd (100 ps step) | -0.016 LSB | +0.015 LSB | 0.031 LSB |
 | ss, commit 19959bd (100 ps step) | 0.000 LSB | +0.050 LSB | 0.050 LSB |
 | ss_lowcap, commit 19959bd (100 ps step) | -0.001 LSB | +0.051 LSB | 0.053 LSB |
+| ff, commit 79548d6 (100 ps step) | -0.025 LSB | +0.013 LSB | 0.038 LSB |
 
 What is left at ss and ss_lowcap, where the row's 0.05 LSB is missed, comes at the shortest spacing alone and settles within two conversions, so it belongs to a faster node. In the recorded runs CAP ended the charge up to 0.12 mV higher in the shortest train than in the 380 ns train, most of it in the steering edge that ends the charge, while DUMP stood 0.4 mV higher than in the 380 ns train at that edge. The node behind it was not found. A VCN diode of 4 um instead of 4.5 um, which holds the slow units' drain still lower, read 0.0500 LSB at ss against 0.0501 (a scratch copy of commit 0e7d368), so VCN is not that node, and the 4.5 um diode was kept for its smaller loss of slow current. A hit at the shortest spacing comes 2.4 ns after READY rises, 18 ns after the reset began, and VCN, which the reset still kicks by 4 to 5 mV through the slow cascode, had not settled by then.
 
