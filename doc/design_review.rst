@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan and the specification added one more case. The later steps were reviewed the same way before they were built (DR10 to DR17 for the corners, layout, model and flow, DR18 to DR24 for the straight transfer, the trim and the drawn amplifiers). Each finding below was worked by hand against the plan, and the plan or the design was changed where it failed. No limit of the specification was eased. The last column names the test or run that covers the finding. A row whose covering test belongs to a later part of the work says so.
+The plan was reviewed before design work started, and a second reading of the plan and the specification added one more case. The later steps were reviewed the same way before they were built (DR10 to DR17 for the corners, layout, model and flow, DR18 to DR24 for the straight transfer, the trim and the drawn amplifiers, DR25 to DR36 for the channel that the quad copies and for the quad). Each finding below was worked by hand against the plan, and the plan or the design was changed where it failed. No limit of the specification was eased. The last column names the test or run that covers the finding. A row whose covering test belongs to a later part of the work says so.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,66 @@ The plan was reviewed before design work started, and a second reading of the pl
      - minor
      - ``tests/test_model_equations.py`` runs the model in Icarus (``tests/rtl/model_equations_tb.sv``) and the Python copy on the same parameters, the typical file and a copy with unequal tables and steps, over charges of 4, 5.3, 6.7 and 8 ns and a discharge run down to the sink's floor, through the reset. The two agree within 20 uV (16 nV in the run of commit 6b3f6fb), and the test also shows that a factor of 2 or a swapped sign in five of the parameters moves the Python copy far outside that tolerance.
      - ``tests/test_model_equations.py``.
+   * - DR25
+     - VSTART is shared by the four ports of the quad. A reset closes with CAP 16 to 24 mV below VSTART and takes its charge from the pin, which dips by about 1.3 mV for a few ns. A port hit in that dip opens its reset switch on the dipped level and trips against the recovered one: 35 fC taken out of the pin 1 ns before a hit moved one channel by -0.40 / -0.42 / -0.37 LSB at tt / ss / ff, three ports' charge by about -1.1 LSB. It comes at random times, so no calibration removes it.
+     - serious
+     - Each channel resets to and compares against its own copy of VSTART (``cells/mustra_vstart.spice``). The pin reaches the copy through a 250 kohm and 2 pF filter, a slow loop sets the copy's level, and an nfet follower with 25 uA answers the channel's own reset. The copy draws about 35 uA. 16 ns after its own reset the copy lies 64 uV (tt) and 100 uV (ss) from its later level, against the 0.1 mV aimed at (``doc/notes/vstart-copy.md``).
+     - ``pin_kick_hit``, ``pin_kick_trip`` and ``pin_kick_reference`` at tt and ss (``benches/pin_kick.sp``), ``vstart_stability`` at every corner (the stability bench opens the copy's loop at its feedback pin). The quad's crosstalk rows come with the quad.
+   * - DR26
+     - Shared bias voltages would carry one channel's kicks into the others: over one 8 ns conversion VGN rises 1.1 / 2.3 mV (tt / ss), VCP moves -4 to +6.5 mV, VCN up to 47 mV and VON 22 mV.
+     - serious
+     - The single channel is a level of its own, ``cells/mustra_channel.spice``, with its own bias fed by a reference-current pin, so that the quad can share a current and not voltages. ``mustra_top`` is one channel and the single-channel logic, with its ports unchanged. The distributor and the quad's rows come with the quad.
+     - Every whole-circuit bench simulates the channel level. The quad's crosstalk rows and ``quad_startup`` come with the quad.
+   * - DR27
+     - A deck holds one Icarus d_cosim, so four ``mustra_ctrl`` instances cannot each have their own.
+     - serious
+     - Not part of the single channel. The quad's logic goes behind one wrapper with one input and one output vector.
+     - The quad's smoke deck, with the quad.
+   * - DR28
+     - A spread of four ports' trip times for one hit on all four is zero by construction without mismatch.
+     - serious
+     - Not part of the single channel. Each crosstalk figure is a port's shift against itself converting the same interval alone in the same deck, with the ports at different intervals and trim codes. The pin-kick bench already measures this way, against the same channel's undisturbed slots.
+     - The quad's crosstalk rows, with the quad.
+   * - DR29
+     - A drawn channel listed in place of its children would hide their layouts.
+     - serious
+     - Not part of this step. The channel stays a level, never listed as a cell, and its children stay listed with their layouts.
+     - The drawn channel's configuration, when the channel is drawn.
+   * - DR30
+     - CI cost. A clean-clone CI took 44 minutes on 8 cores and about 290 CPU-minutes of ngspice, half of it the conv bench and the model bench's own conversions, before the quad adds its own.
+     - serious
+     - Every ngspice run's CPU is logged by ``scripts/cpu/ngspice`` and summed by ``scripts/cpu_table.py`` at the end of ``.ci/run``, beside the parent commit's CI (``doc/ci-cpu-reference.csv``). KLU and a 400 ps maximum step where each bench's figures held within their tolerance, a 50 mV grid for the stability bench's tracking sweep, and the Miller-cap fault judged by the buffer configuration's phase-margin row instead of the whole circuit's stability bench (``doc/simulation-cost.md``). One transistor run for the conv and model benches was not found within the rule that benches share no results.
+     - The CPU sum that ``.ci/run`` prints.
+   * - DR31
+     - A conversion remembered the hits before it: six identical 5.6 ns conversions 380 ns apart drifted by 0.037 / 0.077 LSB (tt / ss), a conversion after 4 us of rest read -0.035 / -0.062 LSB against the steady state.
+     - serious
+     - The slow node was VGN with IREF, about 700 ns, and two groups kicked it in every conversion: the on-level follower's sinks, near triode with their gates on VGN, and the slow cascode, in triode at the bottom of the swing, so that the slow units' drain followed CAP. The follower's sinks have their own diode, VGN a 2.1 pF capacitor in place of their gates, and a shorter VCN diode keeps the slow cascode saturated (``doc/notes/hit-memory.md``). The spread fell from 0.072 / 0.195 LSB to 0.031 / 0.050 LSB at tt / ss. What is left comes at the shortest spacing only, and its node was not found.
+     - ``hit_memory`` and ``hit_memory_settle`` at every corner (``benches/hit_memory.sp``).
+   * - DR32
+     - A hit_memory row around a short train and 2 us of rest would read about 0.02 LSB and pass while rest and train differ by 0.077 LSB at ss.
+     - serious
+     - The rested case is the first conversion from the operating point, the trains run until their last two conversions agree within 0.005 LSB (a row of its own), and the row is the spread over the rested conversion, a 380 ns train and a train at the shortest spacing.
+     - ``hit_memory``, ``hit_memory_settle``.
+   * - DR33
+     - A crosstalk row against the victim's previous conversion reads the victim's own memory, always with the same sign.
+     - serious
+     - The pin-kick bench converts a 7.995 ns interval in a train at 352 ns, six slots to settle it, and takes its references from undisturbed slots before and after the two disturbed ones. Their difference is held to 0.01 LSB. The quad's rows follow the same rule.
+     - ``pin_kick_reference``; the quad's rows, with the quad.
+   * - DR34
+     - An IP that sinks IREF cannot feed a channel that sinks its reference too without a fold, whose headroom at ss is tight.
+     - serious
+     - Not part of the single channel, which sinks its reference as before. The distributor folds, with its headroom written beside its devices.
+     - ``quad_reference`` and ``quad_startup``, with the quad.
+   * - DR35
+     - Every bench ties VSS to ideal ground and the logic draws no supply current through its bridges, so no deck can show ground bounce.
+     - serious
+     - Not part of the single channel. The quad's decks get a supply network and the logic's supply current as sources.
+     - The quad's crosstalk rows, with the quad.
+   * - DR36
+     - The CPU budget did not close once the quad's decks were counted.
+     - serious
+     - A CPU table of the parent's CI by bench, corners and fault reruns included, was written before any bench changed (``doc/simulation-cost.md``), and CI prints this run's sum beside it.
+     - The two CPU sums of ``.ci/run``.
    * - X1
      - Crossed corner. Fast devices at 1.62 V and 85 C (ff process, low passives), where the buffer has its least margin and the largest lag.
      - check
