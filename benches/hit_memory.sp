@@ -7,9 +7,11 @@ Mustra memory between conversions, one interval from rest, at 380 ns and at the 
 * train follows, each hit in the first clock cycle after READY would rise, four cycles after the
 * reset began, and delta before a clock edge, so that it runs at the shortest spacing at every corner.
 * ready_gap holds for a delta of 4 to 8 ns.
+* without the clock's corners to cut them, steps of 400 ps and 200 ps moved the trip times by up to
+* 100 ps and 30 ps against 100 ps, so the bench keeps 100 ps
 .param period=4n edge=50p nudge=0.1p first_edge=49n slot=380n delta=5.6n hit_width=2n
 .param mask=8n reset_wait=10n ready_wait={4*period} ready_gap={ready_wait+2*period-delta}
-.param slow_count=5 short_count=5 short_bound=240n max_step=400p
+.param slow_count=5 short_count=5 short_bound=240n max_step=100p
 .param hit_1={first_edge-delta} hit_2={hit_1+slot} hit_3={hit_1+2*slot} hit_4={hit_1+3*slot} hit_5={hit_1+4*slot}
 .param shortest_from={hit_5+delta+20n}
 .param stop_time={hit_1+(slow_count-1)*slot+(short_count+1)*short_bound}

@@ -12,7 +12,9 @@ Mustra trip-time shift when other ports' resets take charge out of the VSTART pi
 .param hit_1={first_edge-delta} hit_2={hit_1+slot} hit_3={hit_2+slot} hit_4={hit_3+slot}
 .param hit_5={hit_4+slot} hit_6={hit_5+slot} hit_7={hit_6+slot} hit_8={hit_7+slot}
 .param hit_9={hit_8+slot} hit_10={hit_9+slot}
-.param stop_time={hit_10+340n} max_step=400p
+* without the clock's corners to cut them, steps of 400 ps and 200 ps moved the trip times by up to
+* 41 ps and 14 ps against 100 ps, so the bench keeps 100 ps
+.param stop_time={hit_10+340n} max_step=100p
 
 * three ports' reset charge, 3 x 35 fC, in a pulse of about 1 ns
 .param kick_charge=105f kick_width=1n kick_edge=100p
