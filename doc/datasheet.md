@@ -153,7 +153,7 @@ One channel's analogue part is the level mustra_channel: its own bias block, its
 
 The reset switch returns CAP to the channel's copy of VSTART, and the comparator compares CAP against the same copy. A reset closes with CAP 16 to 24 mV below the start level and takes about 35 fC, so on a shared pin each port's reset would move the other ports' start level at random times. The copy (mustra_vstart) filters the pin through 250 kohm and 2 pF. A slow loop, with its unity gain near 0.17 MHz, holds the copy at the filtered level through an nfet follower, and the follower alone answers the channel's own reset. Its 25 uA return CAP and the copy from the reset's dip of about 7 mV to within 64 uV at tt and 100 uV at ss in the 16 ns before a new hit can start a charge (table below). The loop's phase margin is 89.1 deg at tt over the idle, charge and discharge loads (stability bench, commit 0c32922, own row at 60 deg). The copy sits 5.1 mV above the pin at tt and 6.6 mV at ss, and its branches carry about 35 uA from its own sink of the bias block. It raises the total power at 1.8 V, 27 C and one hit per microsecond from 0.541 to 0.603 mW, the analogue part from 0.359 to 0.421 mW (power bench at tt, commit 4792a67), so four channels draw about 2.4 mW before the reference distributor.
 
-The pin-kick bench takes three ports' reset charge, 105 fC in a pulse of about 1 ns, out of the VSTART pin (200 ohm source, 10 pF decoupling) while the channel converts 7.995 ns intervals in a train 352 ns apart. One conversion has the charge taken in the nanosecond before its hit, the next while CAP falls through a band centred 1 mV above the comparator's reference, a few ns before the trip. Each shift is that conversion's trip time less the mean of two undisturbed conversions, one before and one after, over the clock period, so it is in bins of the input. The figures are schematic for the bias and the copy and extracted for the core, buffer and comparator, before calibration.
+The pin-kick bench takes three ports' reset charge, 105 fC in a pulse of about 1 ns, out of the VSTART pin (200 ohm source, 10 pF decoupling) while the channel, driven by the same stand-in, converts 7.995 ns intervals in a train 352 ns apart. One conversion has the charge taken in the nanosecond before its hit, the next while CAP falls through a band centred 1 mV above the comparator's reference, a few ns before the trip. Each shift is that conversion's trip time less the mean of two undisturbed conversions, one before and one after, over the clock period, so it is in bins of the input. The figures are schematic for the bias and the copy and extracted for the core, buffer and comparator, before calibration.
 
 | figure | limit | before, tt | before, ss | after, tt | after, ss |
 |---|---|---|---|---|---|
@@ -164,7 +164,7 @@ The pin-kick bench takes three ports' reset charge, 105 fC in a pulse of about 1
 | start level 16 ns after a reset closes, less its level 2 ns before the next hit, worst over the train | | 4 uV | 6 uV | 64 uV | 100 uV |
 | ngspice analysis time | | 419 s | 403 s | 467 s | 470 s |
 
-The before figures come from the bench run on the parent commit bd55c44, where the start level is the pin itself, with four settling conversions instead of six and a trip kick taken while CAP fell from 0.3516 to 0.35 V with a current proportional to its slope (106.7 fC at tt, 104.3 fC at ss). The undisturbed conversions differed by 0.018 LSB at ss there, so the train did not converge, and the bench now settles six. The after figures come from the pin-kick bench of commit 4792a67 at tt and ss (`signoff sim`, one run each, side by side with one other run). The design review's figure for the same charge before the hit, about -1.1 LSB, came from a pulse of another shape. After the change, the start level's dip at the kicked hit is the copy's own answer to the reset switch opening, which every conversion has, and the pin's 7.9 mV dip no longer reaches it. The copy's level 16 ns after a reset still differs from its later level by up to 100 uV at ss (0.016 LSB), partly a tail of some 30 uV that the follower's gate takes about 20 ns to shed.
+The before figures come from the bench run on the parent commit bd55c44, where the start level is the pin itself, with four settling conversions instead of six and a trip kick taken while CAP fell from 0.3516 to 0.35 V with a current proportional to its slope (106.7 fC at tt, 104.3 fC at ss). The undisturbed conversions differed by 0.018 LSB at ss there, so the train did not converge, and the bench now settles six. The after figures come from the pin-kick bench of commit 4792a67 at tt and ss (`signoff sim`, one run each, side by side with one other run). The design review's figure for the same charge before the hit, about -1.1 LSB, came from a pulse of another shape. After the change, the start level's dip at the kicked hit is the copy's own answer to the reset switch opening, which every conversion has, and the pin's 7.9 mV dip no longer reaches it. The copy's level 16 ns after a reset still differs from its later level by up to 100 uV at ss (0.016 LSB), partly a tail of some 30 uV that the follower's gate takes about 20 ns to shed. These figures came from the whole-circuit version of the bench; the channel-level version's stand beside them in Simulation cost, section Channel-level trains.
 
 ## Power
 

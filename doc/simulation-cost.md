@@ -96,3 +96,41 @@ This is an estimate from one corner of each bench, not a measured CI run, and it
 - Whole-circuit conversions (conv, the model bench's own, power). A 1 ns step saved nothing over 400 ps, so their time points are now set by the clock's PWL corners every 2 ns, each rising edge with a second corner 0.1 ps after the one at VDD/2 so that the bridges see the crossing, where ngspice restarts from a tenth of the gap to the next corner.
 - Operating points and DC sweeps in signoff's HSPICE compatibility mode, where ngspice falls into gmin stepping: the stability bench's tracking sweeps (about 150 of its 190 s at tt, with the Miller-cap fault's reruns about 1,600 s of CI) and 21 of the capacitance deck's 32 operating points.
 - The model's steering deck, which needs its 50 ps step, at 12 runs a CI (density, its fault and model).
+
+## Channel-level trains
+
+The hit_memory and pin_kick benches simulated the whole circuit with the logic and its 250 MHz clock, whose PWL corners every 2 ns set the time points: about 650 s of ngspice CPU a corner for hit_memory at four corners and 470 s for pin_kick at two. pin_kick now drives mustra_channel directly, and a channel-level hit_memory was built the same way, as the stretch bench drives the blocks, from a stand-in for the logic built of XSPICE gates and bridges without a clock. The hit sets CHG and RSTC_B, CHG falls and DIS rises delta later, and COMP's fall in the discharge ends DIS and closes the reset switch 10 ns later, the middle of the 8 to 12 ns that the logic's two synchroniser stages and state register take. In the shortest train each reset starts the next hit 18.4 ns later, where the logic would take it in the first clock cycle after READY. The stand-in is bench stimulus at the channel's inputs, not part of the IP.
+
+A latch of B-sources, with each edge computed from a held time, was tried first and dropped: its edges set no breakpoints, so with a 400 ps step ngspice stepped across a 50 ps edge, and a 5.6 ns charge window came out 24 ps long. The bridges' edges hold every window within 1 ps.
+
+On the first conversion at tt the stand-in closes the reset (RSTC_B) 10.10 ns after the trip and CAP falls 21.17 mV below the start level before it, against 10.36 ns (DIS) and 21.47 mV in the whole-circuit bench (both with a 100 ps step).
+
+Without the clock's corners a coarse step is no longer cut every 2 ns, and it moved the trip times against a 100 ps run of the same deck at tt: by up to 102 ps (400 ps step) and 30 ps (200 ps) in hit_memory, whose shortest train then no longer settled (0.006 LSB), and by up to 41 ps and 14 ps in pin_kick, whose figures moved by less than 0.0005 LSB. Both benches keep 100 ps.
+
+| bench, corner | figure | whole circuit | channel |
+|---|---|---|---|
+| hit_memory, tt | spread over rest, 380 ns and the shortest spacing | 0.026 LSB | 0.032 LSB |
+| | first conversion less the 380 ns train | -0.012 LSB | -0.010 LSB |
+| | shortest train less the 380 ns train | +0.014 LSB | +0.022 LSB |
+| | last two conversions of either train | 0.001 LSB | 0.001 LSB |
+| | shortest spacing | 228.0 ns | 227.9 ns |
+| | ngspice analysis time | 566 s | 228 s, and 336 s beside more runs |
+| hit_memory, ss | spread | 0.044 LSB | 0.030 LSB |
+| | first conversion less the 380 ns train | -0.030 LSB | -0.020 LSB |
+| | shortest train less the 380 ns train | +0.013 LSB | +0.009 LSB |
+| | last two conversions of either train | 0.001 LSB | 0.063 LSB |
+| | ngspice analysis time | 727 s | 301 s |
+| pin_kick, tt | shift, charge taken before the hit | +0.0015 LSB | +0.0014 LSB |
+| | shift, charge taken before the trip | -0.0003 LSB | -0.0004 LSB |
+| | undisturbed conversions, after less before | +0.001 LSB | +0.0018 LSB |
+| | ngspice analysis time | 467 s | 324 s, and 375 s beside more runs |
+| pin_kick, ss | shift, charge taken before the hit | +0.0020 LSB | +0.0011 LSB |
+| | shift, charge taken before the trip | -0.0008 LSB | -0.0004 LSB |
+| | undisturbed conversions, after less before | -0.004 LSB | +0.0018 LSB |
+| | ngspice analysis time | 470 s | 345 s |
+
+The channel figures are the decks of commit eab19a5, one `signoff sim` run each, with no mismatch. The whole-circuit figures are hit_memory from the deck of commit 056704d with the channel's include that it lacked and a few probes added, and pin_kick from commit 4792a67 (datasheet, the start-voltage copy's section). Analysis times depend on what else runs on the machine.
+
+At ss the channel-level hit_memory's shortest train did not settle: its five conversions read +0.007, +0.026, +0.055, +0.092 and +0.030 LSB against the first, although CAP (29.4 uV below the copy), the copy and COMP (low) stood alike at each of their hits, and the whole circuit's shortest train settled within 0.001 LSB at the same corner. The cause was not found, so hit_memory keeps its whole-circuit deck, now with the channel's include that the merge of the single channel had left out. The channel-level deck is the one of commit eab19a5.
+
+The whole circuit at ss shows why a fixed reset delay is only an approximation there: its trips lie near a clock edge, and the reset came 8.2 ns after the trip in the first two conversions and 12.1 ns after it in the rest, with CAP 16.7 and 20.6 mV below the start level. Part of its first conversion's difference from the 380 ns train comes from that.
