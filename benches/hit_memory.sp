@@ -1,5 +1,6 @@
 Mustra memory between conversions, one interval from rest, at 380 ns and at the shortest spacing
 
+.include ../cells/mustra_channel.spice
 .include ../cells/mustra_top.spice
 .option klu
 
