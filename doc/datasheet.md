@@ -114,7 +114,7 @@ Each conversion disturbs the reference node VGN and the fast array's gate VGP, w
 | shortest train less the 380 ns train | +0.036 LSB | +0.119 LSB | +0.015 LSB | +0.050 LSB | extracted | before |
 | spread, max less min (0.05 LSB) | 0.072 LSB | 0.195 LSB | 0.031 LSB | 0.050 LSB | extracted | before |
 
-Before is the design as it stood at commit d5aef2d, run with a 400 ps maximum step. Those runs stopped with a time step too small at their last time point, after every measure had been taken, so `signoff sim` did not judge them. After is commit 19959bd with the bench's 100 ps step (`signoff sim signoff/mustra.toml hit_memory`). With the 400 ps step the design after the change read 0.029 LSB at tt and 0.050 LSB at ss (commit 509185b, the same caveat), so the step does not explain the change. The memory came from two kicks into VGN. The on-level follower's sinks sat near or in triode with their gates on VGN, and each fast gate edge that lifted VON pulled charge into VGN through them. The slow cascode sat in triode at the bottom of the swing, so the slow units' drain followed CAP by about 50 mV and carried charge into VGN for the whole discharge. The follower's sinks now have a diode of their own, and the VCN diode keeps the slow cascode saturated over most of the swing. At ff the spread is 0.038 LSB (commit 79548d6). What is left at ss (0.0501 LSB) and ss_lowcap (0.053 LSB, commit 19959bd), above the row's 0.05 LSB, appears only at the shortest spacing, where a hit comes 18 ns after the reset began.
+Before is the design as it stood at commit d5aef2d, run with a 400 ps maximum step. Those runs stopped with a time step too small at their last time point, after every measure had been taken, so `signoff sim` did not judge them. After is commit 19959bd with the bench's 100 ps step (`signoff sim signoff/mustra.toml hit_memory`). With the 400 ps step the design after the change read 0.029 LSB at tt and 0.050 LSB at ss (commit 509185b, the same caveat), so the step does not explain the change. The memory came from two kicks into VGN. The on-level follower's sinks sat near or in triode with their gates on VGN, and each fast gate edge that lifted VON pulled charge into VGN through them. The slow cascode sat in triode at the bottom of the swing, so the slow units' drain followed CAP by about 50 mV and carried charge into VGN for the whole discharge. The follower's sinks now have a diode of their own, and the VCN diode keeps the slow cascode saturated over most of the swing. At ff the spread was 0.038 LSB (commit 79548d6). Those figures are the memory fix alone. On the merged channel, with its own copy of VSTART, the spread reads 0.026 LSB at tt, 0.044 LSB at ss (commit e973629), 0.047 LSB at ff and 0.0665 LSB at ss_lowcap (commit 69b5aec), each with both trains settled within 0.00125 LSB. The row is missed at ss_lowcap and stands in the pending list. What is left appears at the shortest spacing, where a hit comes 18 ns after the reset began, and where a trip moves across a clock edge so that the reset starts a cycle later, as the 380 ns train shows at ss_lowcap with a step of 0.027 LSB between its second and third conversions.
 
 ## Ratio trim
 

@@ -1,6 +1,6 @@
 # Simulation cost
 
-CI's cost is counted in ngspice CPU seconds, the sum of every ngspice run's own CPU time, because a later machine may have fewer cores and CI's wall time then follows the CPU. CI must come down to at most 0.7 times the ngspice CPU of commit 371b98d, and two benches are still to come (hit_memory at four corners, pin_kick at tt and ss, each a train of six to ten whole-circuit conversions), so today's benches aim at about 0.55.
+CI's cost is counted in ngspice CPU seconds, the sum of every ngspice run's own CPU time, because a later machine may have fewer cores and CI's wall time then follows the CPU. `.ci/run` logs each run through `scripts/cpu/ngspice` and prints the sum by bench beside the parent commit's table, `doc/ci-cpu-reference.csv`. The aim was at most 0.7 times the CPU of commit 371b98d with the new hit_memory and pin_kick benches included. It is missed: the CI of commit 98cf590 took 0.94 of it (section Measured).
 
 ## Before
 
@@ -67,7 +67,35 @@ The conv bench and the model bench both simulate the same six whole-circuit conv
 
 Inside the model bench, its own transistor conversions could give the steering parameters in place of the steering deck, which would save that deck's CPU at each corner (about 150 s a run with KLU). This was not done. The specification asks that the model take its parameters from block simulations at the same corner, and the steering fit would then take its steps at the end of the charge from the very six conversions that the agreement row compares, which would make that row partly test the fit against its own data. The density bench needs the steering deck for its own parameters in any case.
 
-## After
+## Measured
+
+`.ci/run` on a clean clone of commit 98cf590, on the same 8-core machine with nothing else running, run the same way as the parent's (CI=true, an empty HOME, shared/ beside the clone without write bits), exited 0 in 2,402 s and printed 14,730 s of ngspice CPU in 140 runs, 0.942 of the parent's 15,640 s.
+
+| bench | parent CPU (s) | this CI (s) | ratio |
+|---|---|---|---|
+| conv | 4,104 | 3,677 | 0.90 |
+| model | 3,041 | 2,718 | 0.89 |
+| density | 1,181 | 1,098 | 0.93 |
+| density, comparator-tail fault | 1,207 | 1,167 | 0.97 |
+| trim | 1,460 | 742 | 0.51 |
+| stability | 1,037 | 310 | 0.30 |
+| Miller-cap fault | 982 (whole-circuit stability) | 43 (buffer loop) | 0.04 |
+| stretch, whole circuit | 637 | 214 | 0.34 |
+| stretch, core | 556 | 167 | 0.30 |
+| power | 525 | 329 | 0.63 |
+| comparator | 307 | 122 | 0.40 |
+| mirror | 226 | 235 | 1.04 |
+| startup | 184 | 158 | 0.86 |
+| held | 135 | 84 | 0.62 |
+| noise | 31 | 37 | 1.19 |
+| buffer_loop | 27 | 46 | 1.73 |
+| hit_memory, new | | 2,835 | |
+| pin_kick, new | | 749 | |
+| total | 15,640 | 14,730 | 0.942 |
+
+The benches that the parent had came to 11,146 s, 0.713 of its CPU. The whole-circuit conversions kept most of theirs (conv 0.90 against 0.73 in the pair at tt), because in the parent's CI twelve runs shared 8 cores while the pair ran beside fewer, and because the channel's start-voltage copy adds a fast loop that ngspice must follow. The new hit_memory bench, a whole-circuit deck of eleven conversions at 100 ps, costs 700 s a corner. Three attempts at the budget are recorded: the solver and step levers above, the Miller-cap fault and the stability sweep (together about 1,650 s), and the clockless channel-level trains below, of which only pin_kick could be kept. What remains open is a cheaper hit_memory (a channel-level deck whose shortest train settles at ss) and the steering deck's 50 ps step.
+
+## Estimate made before the sign-off
 
 Today's benches, with the parent's CPU of each scaled by the ratio that its pair gave at tt:
 

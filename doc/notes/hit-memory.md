@@ -48,3 +48,5 @@ The rows that the change can move were run once each on commit 19959bd, one benc
 | input-referred time noise | tt | 9.35 ps | 9.35 ps | 20 ps |
 
 The ratio's sigma moved because the new devices in the bias change which fixed-seed draw each device gets, not because of the circuit. The follower-sink change alone, which touches no device of the ratio, read 0.76 % (commit ef82513), and the first sample's fast current, from an unchanged core, read 49.20 uA against 49.31 uA in the parent. The start-up is 0.36 us slower with the follower-sink change alone (13.16 us at commit ef82513), from the MIM capacitor on VGN, which holds its charge from the start of the ramp where the gates it replaces did not. The new diode adds 2.8 uW at 1.8 V, and the power bench was not run. The conversion bench ran without mismatch, so the five-sample row at tt was not run, and neither were the density, model, held and stability benches or the other corners of the conversion and trim benches.
+
+With the channel's own copy of VSTART merged, the whole-circuit bench reads a spread of 0.026 LSB at tt and 0.044 LSB at ss (commit e973629), 0.047 LSB at ff and 0.0665 LSB at ss_lowcap (commit 69b5aec). At ss_lowcap the 380 ns train reads 0.000, -0.0002, +0.027, +0.029 and +0.030 LSB against the first conversion, and the shortest train +0.069 to +0.067 LSB. The step between the second and third conversions of the 380 ns train is larger than any other in the train, which points at the logic's reset timing: where a trip sits within a few ps of a clock edge, a small drift moves the synchronised reset by a cycle, CAP falls a few mV further below the start level, and the reset then takes more charge from the copy and disturbs the bias more. The row is missed at ss_lowcap and stands in the pending list. The attempts so far are the follower sinks' own diode (ss 0.067 LSB), the shorter VCN diode (ss 0.050, ss_lowcap 0.053 LSB), a VCN diode of 4 um (ss 0.050 LSB) and the start-voltage copy (ss 0.044, ss_lowcap 0.0665 LSB).
