@@ -50,36 +50,36 @@ MIN and MAX can be found in two ways. In the field and in the model, code densit
 
 ## Electrical characteristics
 
-Every figure is tagged with the netlist it comes from (model, schematic or extracted) and with whether it is taken before or after calibration. "Extracted" means the whole circuit or block with the core, the buffer and the comparator extracted from their layouts, and the bias and drive as schematics with junction areas and wire estimates. The logic takes part through its RTL. "Model" is the real-number model, whose parameters come from block simulations of the same netlists at the same corner. Every figure is taken at TRIM = 16. All figures were printed by the sign-off of commit f7ce955, run by `.ci/run` on a clean clone on 2026-12-20.
+Every figure is tagged with the netlist it comes from (model, schematic or extracted) and with whether it is taken before or after calibration. "Extracted" means the whole circuit or block with the core, the buffer and the comparator extracted from their layouts, and the bias and drive as schematics with junction areas and wire estimates. The logic takes part through its RTL. "Model" is the real-number model, whose parameters come from block simulations of the same netlists at the same corner. Every figure is taken at TRIM = 16. The table's figures were printed by the sign-off of commit 98cf590, run by `.ci/run` on a clean clone on 2026-12-20. The bias, the start-voltage copy and the drive are schematics. The paragraphs below and the later sections name their own runs, several of them earlier commits.
 
 | parameter | limit | tt | ss | ff | ss_lowcap | netlist | calibration |
 |---|---|---|---|---|---|---|---|
-| codes at 4.005 and 7.995 ns (MIN, MAX) | | 37, 70 | 37, 69 | 38, 71 | 37, 68 | extracted | before |
-| bin width, T / (MAX - MIN) | 115 to 135 ps | 121.2 ps | 125 ps | 121.2 ps | 129.0 ps | extracted | before |
-| analogue stretch, slope between the end conversions | | 32.49 | 32.00 | 32.83 | 31.91 | extracted | before |
-| calibrated code error, intervals 4.8 to 7.2 ns | 1 LSB at tt, 2 LSB | 0.4 LSB | 0.8 LSB | 0.6 LSB | 0.4 LSB | extracted | after |
-| the same, 5 mismatch samples | 1 LSB | 0.4 LSB in every sample | | | | extracted | after |
-| fast-to-slow current ratio, sigma / mean, 30 mismatch samples | 1.2 % | 0.59 % | | | | extracted | before |
-| discharge time off a straight line through six charges from 4 to 8 ns | 0.1 LSB (own row) | -0.053 to +0.044 LSB | -0.037 to +0.031 LSB | -0.090 to +0.071 LSB | -0.053 to +0.039 LSB | extracted | before |
-| MIN, MAX from code density, 20,000 hits | | 37.82, 70.31 | 37.39, 69.47 | 38.27, 71.03 | 37.29, 69.21 | model | before |
-| LSB from code density | | 123.1 ps | 124.7 ps | 122.1 ps | 125.3 ps | model | after |
-| \|DNL\| | 0.5 LSB | 0.07 LSB | 0.09 LSB | 0.07 LSB | 0.06 LSB | model | after |
-| \|INL\| (stretch) | 1 LSB, and 0.2 LSB (own row) | 0.10 LSB | 0.11 LSB | 0.13 LSB | 0.09 LSB | model | after |
-| model against transistors, worst calibrated code difference | 1 LSB | 0 LSB | 1 LSB | 0.81 LSB | 0.78 LSB | model, extracted | after |
-| the same from the trip times, as fractions of a code | | 0.04 LSB | 0.06 LSB | 0.05 LSB | 0.03 LSB | model, extracted | after |
-| dead time, HIT to READY, 8 ns charge | 340 ns | 308 ns | 304 ns | 312 ns | 300 ns | extracted | |
-| CAP peak, 8 ns charge | | 0.654 V | 0.615 V | 0.698 V | 0.689 V | extracted | |
-| input-referred rms time noise (stretch), .noise estimate | 20 ps | 9.3 ps | 8.8 ps | 9.9 ps | 8.8 ps | extracted | |
-| buffer phase margin, worst of idle, charge and discharge | 60 deg | 77.4 deg | 90.1 deg | 67.7 deg | 81.3 deg | extracted | |
-| buffer tracking error, 0.30 to 0.85 V | | 1.1 mV | 1.5 mV | 1.8 mV | 1.5 mV | extracted | |
-| DUMP less CAP 4 ns into the charge | | -5.2 mV | +0.3 mV | -12.5 mV | -1.0 mV | extracted | |
-| DUMP less CAP at the end of an 8 ns charge | | -9.7 mV | -6.7 mV | -12.9 mV | -5.8 mV | extracted | |
+| codes at 4.005 and 7.995 ns (MIN, MAX) | | 37, 69 | 37, 69 | 38, 70 | 37, 69 | extracted | before |
+| bin width, T / (MAX - MIN) | 115 to 135 ps | 125 ps | 125 ps | 125 ps | 125 ps | extracted | before |
+| analogue stretch, slope between the end conversions | | 32.57 | 32.08 | 32.95 | 32.02 | extracted | before |
+| calibrated code error, intervals 4.8 to 7.2 ns | 1 LSB at tt, 2 LSB | 0.4 LSB | 0.6 LSB | 0.4 LSB | 0.8 LSB | extracted | after |
+| the same, 5 mismatch samples | 1 LSB | 0.4 to 0.6 LSB | | | | extracted | after |
+| fast-to-slow current ratio, sigma / mean, 30 mismatch samples | 1.2 % | 0.63 % | | | | extracted | before |
+| discharge time off a straight line through six charges from 4 to 8 ns | 0.1 LSB (own row) | -0.013 to +0.012 LSB | -0.015 to +0.019 LSB | -0.030 to +0.028 LSB | -0.026 to +0.017 LSB | extracted | before |
+| MIN, MAX from code density, 20,000 hits | | 37.53, 69.35 | 37.28, 68.71 | 37.90, 70.00 | 37.19, 68.45 | model | before |
+| LSB from code density | | 125.7 ps | 127.3 ps | 124.6 ps | 127.9 ps | model | after |
+| \|DNL\| | 0.5 LSB | 0.08 LSB | 0.07 LSB | 0.07 LSB | 0.07 LSB | model | after |
+| \|INL\| (stretch) | 1 LSB, and 0.2 LSB (own row) | 0.07 LSB | 0.09 LSB | 0.12 LSB | 0.06 LSB | model | after |
+| model against transistors, worst calibrated code difference | 1 LSB | 0 LSB | 0.81 LSB | 1 LSB | 0.81 LSB | model, extracted | after |
+| the same from the trip times, as fractions of a code | | 0.04 LSB | 0.02 LSB | 0.03 LSB | 0.04 LSB | model, extracted | after |
+| dead time, HIT to READY, 8 ns charge | 340 ns | 304 ns | 304 ns | 308 ns | 304 ns | extracted | |
+| CAP peak, 8 ns charge | | 0.660 V | 0.622 V | 0.702 V | 0.695 V | extracted | |
+| input-referred rms time noise (stretch), .noise estimate | 20 ps | 9.9 ps | 9.2 ps | 10.5 ps | 9.2 ps | extracted | |
+| buffer phase margin, worst of idle, charge and discharge | 60 deg | 78.7 deg | 90.8 deg | 68.8 deg | 81.6 deg | extracted | |
+| buffer tracking error, 0.30 to 0.85 V | | 1.1 mV | 1.3 mV | 1.7 mV | 1.3 mV | extracted | |
+| DUMP less CAP 4 ns into the charge | | -5.8 mV | +1.3 mV | -12.1 mV | -1.0 mV | extracted | |
+| DUMP less CAP at the end of an 8 ns charge | | -10.3 mV | -7.0 mV | -13.7 mV | -5.8 mV | extracted | |
 | comparator fall delay at 1.56 mV/ns, on the bias block | 10 ns (own row) | 8.0 ns | 8.3 ns | 9.4 ns | | extracted comparator | |
 | comparator hysteresis | 1 to 10 mV (own row) | 3.3 mV | 2.8 mV | 4.1 mV | | extracted comparator | |
-| start-up, nodes within 1 mV after a 1 us supply ramp | 20 us (own row) | 12.8 us | 12.7 us | 12.9 us | 12.7 us | extracted | |
+| start-up, nodes within 1 mV after a 1 us supply ramp | 20 us (own row) | 13.5 us | 13.5 us | 13.4 us | 13.2 us | extracted | |
 | CODE after a discharge with the comparator held low | 127 | 127 | 127 | 127 | 127 | extracted | |
 | READY back after that abort | | 28 ns | 28 ns | 28 ns | 28 ns | extracted | |
-| total power, 1.8 V, 27 C, one hit per us | 0.8 mW | 0.541 mW | | | | extracted | |
+| total power, 1.8 V, 27 C, one hit per us | 0.8 mW | 0.606 mW | | | | extracted | |
 
 The calibrated code error uses whole-code MIN and MAX from the two end conversions of the same run, and the four intervals at 4.8, 5.6, 6.4 and 7.2 ns, each placed so that the quantisation of MIN and MAX costs at most 0.85 LSB on an ideal converter. The model and the transistors agree on the analogue trip time within 0.06 of a code at every corner. A whole code can still differ by one where a trip falls close to a clock edge, which is why the agreement reads 1 LSB at ss (the 5.6 and 7.2 ns conversions give 50 and 63 in the model and 49 and 62 on transistors) and about 0.8 LSB at ff and ss_lowcap, where MAX differs by one.
 
@@ -87,9 +87,9 @@ The comparator's rows come from its own configuration, where the drawn comparato
 
 With code density, CODE = 127 counts as a code of its own. Its hits lie inside the period, so a converter that folds part of the period into it shows a wide code and fails the DNL limit. No hit gave 127 at any corner.
 
-A longer sweep of the hit phase, 200,000 hits in five records at tt through the model with the parameters of this sign-off (`make density-sweep`, doc/density-sweep.md), gave |DNL| 0.04 LSB and |INL| 0.10 LSB pooled, with the INL of single 40,000-hit records between 0.06 and 0.31 LSB, and a worst calibrated timestamp error of 0.59 LSB.
+A longer sweep of the hit phase, 200,000 hits in five records at tt through the model with the parameters of the sign-off of commit f7ce955 (`make density-sweep`, doc/density-sweep.md), gave |DNL| 0.04 LSB and |INL| 0.10 LSB pooled, with the INL of single 40,000-hit records between 0.06 and 0.31 LSB, and a worst calibrated timestamp error of 0.59 LSB.
 
-The model's main parameters at tt are I_F = 49.74 uA, I_S = 1.546 uA (ratio 32.18), a capacitance on CAP of 1.33 pF, a comparator offset of 1.39 mV with 3.46 mV of hysteresis, and comparator delays of 8.8 ns at the discharge slope and 2.7 ns at the charge slope. model/README.md lists every parameter and the block simulation that gives it.
+The model's main parameters at tt, from model/params_tt.txt of the sign-off of commit f7ce955, are I_F = 49.74 uA, I_S = 1.546 uA (ratio 32.18), a capacitance on CAP of 1.33 pF, a comparator offset of 1.39 mV with 3.46 mV of hysteresis, and comparator delays of 8.8 ns at the discharge slope and 2.7 ns at the charge slope. model/README.md lists every parameter and the block simulation that gives it.
 
 ## Linearity
 
