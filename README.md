@@ -108,7 +108,7 @@ The transfer used to bow, with both ends below the line through six charges and 
 | \|INL\|, model, tt / ss / ff / ss_lowcap | 0.31 / 0.09 / 0.45 / 0.12 LSB | 0.10 / 0.11 / 0.13 / 0.09 LSB | model | the same |
 | mismatch samples within 1 LSB at tt | 29 of 30 (worst 1.2 LSB) | 30 of 30 (0.4 to 0.8 LSB) | extracted | `make mismatch` at commits 3b77d6f and 548127b |
 
-A copy of the stretch bench with a 30 ps time step instead of 100 ps, run from a scratch configuration while the on-level was designed, read about 0.05 LSB less departure at tt than the 100 ps bench before the change, and within 0.01 LSB of it at tt and ff after the change. The goal of 0.1 LSB is missed at one crossed corner, fast devices at 1.62 V and 85 C (-0.146 to +0.116 LSB, doc/crossed-corners.md).
+A copy of the stretch bench with a 30 ps time step instead of 100 ps, run from a scratch configuration while the on-level was designed, read about 0.05 LSB less departure at tt than the 100 ps bench before the change, and within 0.01 LSB of it at tt and ff after the change. At the crossed corner of fast devices at 1.62 V and 85 C the departure read -0.146 to +0.116 LSB (doc/crossed-corners.md), outside 0.1 LSB. With the straighter slow current of the memory fix it reads -0.091 to +0.074 LSB (`signoff sim signoff/mustra.toml stretch --corner ff --at vdd=1.62`, commit 5f91734).
 
 ### Ratio trim
 
@@ -117,6 +117,21 @@ TRIM[4:0] sets I_F to 120 + TRIM/2 unit currents. The 120 base units and trim gr
 The trim bench tabulates I_F over the 32 codes at an operating point with CAP held at 0.55 V, simulates the stretch at TRIM = 16 as the slope between a 4 ns and an 8 ns charge, scales it by each code's I_F, and confirms the code whose stretch lies nearest 32 with a second pair. Where that pair lies more than 0.2 % from 32, a third pair tries the code on the other side of 32, and the nearer of the two is kept. The stretch is the slope between the two charges, never one charge's ratio, which carries the switches' offsets. Its confirmed stretch lies within 0.12 % of the scaled one at every corner and sample. The bench took 57 to 102 s of analysis time with a 100 ps step, and 55 s at tt with its present 400 ps step.
 
 ![stretch against trim code at tt](doc/trim.png)
+
+### One channel, the unit that the quad copies
+
+The channel's analogue part is the level `cells/mustra_channel.spice`: its own bias block fed by a reference-current pin, its own copy of VSTART, the core, the buffer, the comparator and the drive. `mustra_top` is one channel fed from the IREF and VSTART pins with the single-channel logic, and its ports are unchanged. A quad of four ports on one reference copies the channel as it stands.
+
+The reset switch returns CAP to the channel's copy of VSTART, and the comparator compares CAP against the same copy, so the charge that another port's reset takes from a shared pin no longer reaches the start level. The copy (`cells/mustra_vstart.spice`) filters the pin through 250 kohm and 2 pF, holds its level with a slow loop, and answers the channel's own reset with a 25 uA nfet follower. It draws about 35 uA and raises the total power at tt from 0.541 to 0.606 mW (power bench, sign-off of commit 98cf590). The pin-kick bench takes three ports' reset charge, 105 fC in about 1 ns, out of the VSTART pin while the channel converts 7.995 ns intervals in a train, and compares each disturbed conversion with undisturbed ones before and after it in the same deck.
+
+| figure | limit | before, tt / ss | after, tt / ss | run |
+|---|---|---|---|---|
+| trip shift, charge taken in the nanosecond before the hit | 0.1 LSB | -0.951 / -0.934 LSB | +0.0015 / +0.0020 LSB | before: parent design; after: commit 4792a67 |
+| trip shift, charge taken a few ns before the trip | 0.1 LSB | +0.320 / +0.379 LSB | -0.0003 / -0.0008 LSB | the same |
+| undisturbed conversions, after less before | 0.01 LSB | +0.008 / +0.018 LSB | +0.001 / -0.004 LSB | the same |
+| copy's phase margin, worst load | 60 deg | | 89.1 / 89.7 deg | stability bench, sign-off of commit 98cf590 |
+
+The figures above come from the whole-circuit version of the bench. The bench now drives the channel from a clockless stand-in for the logic, which reads +0.0014 / +0.0011 LSB and -0.0004 / -0.0004 LSB for the two shifts at tt / ss (commit eab19a5, doc/simulation-cost.md). It took 749 s of ngspice CPU for both corners in the sign-off of commit 98cf590, about 80 % of the whole-circuit version's 467 and 470 s. 16 ns after the channel's own reset the copy still lies 64 uV (tt) to 100 uV (ss) from its later level, about 0.016 LSB at ss, which the memory rows below include.
 
 ### Memory between conversions
 
@@ -141,7 +156,7 @@ The whole codes of MAX - MIN can only read 121, 125 or 129 ps, so the conv bench
 
 ### Faults, corners and mismatch
 
-The planted faults are patches that the sign-off applies to a copy. The buffer's Miller capacitor drawn at a quarter of its area in the layout script must fail the stability row, and took the phase margin at tt from 77.5 to 34.8 deg in a patched copy. A second hit-synchroniser stage ends the charge one clock edge late, which moves every timestamp by a period, and the logic bench reported 7628 failures. The comparator's tail devices drawn 0.75 um wide instead of 6 um in its layout script give a fall delay of 22.6 ns at tt, the model aborts the 4.0 and 4.8 ns conversions with CODE 127, and its code density read a DNL of 11.1 LSB at tt in a patched copy. In code density CODE 127 counts as a code of its own, because its hits lie inside the period. The core's layout fault opens a dummy's gate, which LVS catches.
+The planted faults are patches that the sign-off applies to a copy. The buffer's Miller capacitor drawn at a quarter of its area in the layout script must fail the buffer configuration's phase-margin row, and gave 27.5 to 46.2 deg there (the whole circuit's stability row read 34.8 deg at tt in a patched copy, but it takes 200 to 300 s a corner against 10 s). A second hit-synchroniser stage ends the charge one clock edge late, which moves every timestamp by a period, and the logic bench reported 7628 failures. The comparator's tail devices drawn 0.75 um wide instead of 6 um in its layout script give a fall delay of 22.6 ns at tt, the model aborts the 4.0 and 4.8 ns conversions with CODE 127, and its code density read a DNL of 11.1 LSB at tt in a patched copy. In code density CODE 127 counts as a code of its own, because its hits lie inside the period. The core's layout fault opens a dummy's gate, which LVS catches.
 
 Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every locked row and trim row was met there (doc/crossed-corners.md). The stretch at TRIM = 16 spans 31.7 to 33.0 over those corners, and the trim chose codes 9 to 18. The comparator's bench runs there from its own configuration, and its fall delay reads 7.5 to 9.6 ns against the 10 ns row (crossed corners of commit 768ffcb). The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md. All 30 samples meet the 1 LSB limit of the calibrated error, with 0.4 to 0.8 LSB.
 
