@@ -82,32 +82,45 @@ def loop_gain(v_dump, v_fb, i_series):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def _crossing(x, y, level):
-    """Log frequency where y first falls through level, by linear interpolation; None if never."""
-    below = np.nonzero((y[:-1] >= level) & (y[1:] < level))[0]
-    if len(below) == 0:
-        return None
-    k = below[0]
-    fraction = (y[k] - level) / (y[k] - y[k + 1])
-    return x[k] + fraction * (x[k + 1] - x[k])
+def _falls(y, level):
+    """Indices k where y falls through level between k and k + 1."""
+    return np.nonzero((y[:-1] >= level) & (y[1:] < level))[0]
+
+
+def _between(x, y, k, level):
+    return x[k] + (y[k] - level) / (y[k] - y[k + 1]) * (x[k + 1] - x[k])
 
 
 def margins(frequency, gain):
-    """Unity-gain frequency, phase margin (deg) and gain margin (dB, None where the phase never
-    reaches -180 deg in the sweep)."""
+    """Unity-gain frequency, phase margin (deg) and gain margin (dB, None where the phase does not
+    reach -180 deg above the unity gain in the sweep).
+
+    The loop's last fall through unity gain is the crossover: below it the gain is large, and the
+    loop's other paths (CAP floats, the bias nodes) shape its phase there. The phase margin is
+    taken from the phase's principal value at the crossover, in (-180, 180] deg.
+    """
     log_f = np.log10(frequency)
     magnitude = 20 * np.log10(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude[0] <= 0:
         raise LoopError("loop gain is below one at the lowest frequency")
-    if not -135 < phase[0] < 45:
-        raise LoopError(f"loop phase {phase[0]:.0f} deg at the lowest frequency: not negative feedback")
-    unity = _crossing(log_f, magnitude, 0.0)
-    if unity is None:
+    if magnitude[-1] >= 0:
+        raise LoopError("loop gain is still above one at the highest frequency")
+    falls = _falls(magnitude, 0.0)
+    if len(falls) == 0:
         raise LoopError("loop gain never falls through one")
-    phase_margin = 180 + np.interp(unity, log_f, phase)
-    turn = _crossing(log_f, phase, -180.0)
-    gain_margin = None if turn is None else -np.interp(turn, log_f, magnitude)
+    k = falls[-1]
+    unity = _between(log_f, magnitude, k, 0.0)
+    # phase from the crossover up, continuous, starting from its principal value
+    phase = np.degrees(np.unwrap(np.angle(gain[k:])))
+    at_unity = np.interp(unity, log_f[k:k + 2], phase[:2])
+    phase_margin = 180 + (at_unity + 180) % 360 - 180
+    if phase_margin > 180:
+        phase_margin -= 360
+    turns = [j for j in _falls(phase, -180.0) if log_f[k + j + 1] > unity]
+    gain_margin = None
+    if turns:
+        j = turns[0]
+        gain_margin = -np.interp(_between(log_f[k:], phase, j, -180.0), log_f[k:], magnitude[k:])
     return 10 ** unity, phase_margin, gain_margin
 
 

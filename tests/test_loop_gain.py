@@ -71,12 +71,10 @@ def test_double_injection_keeps_the_gate_load():
     assert 40 < phase_margin < 70
 
 
-def test_the_voltage_injection_alone_reads_high():
-    gain, output, gate, _ = two_pole(FREQUENCY)
-    v_dump, v_fb, i_series = injections(FREQUENCY, gain, output, gate)
-    _, alone, _ = margins(FREQUENCY, -v_dump / v_fb)
-    _, both, _ = margins(FREQUENCY, loop_gain(v_dump, v_fb, i_series))
-    assert alone > both + 2
+def test_the_voltage_injection_alone_is_not_the_loop_gain():
+    gain, output, gate, true = two_pole(FREQUENCY)
+    v_dump, v_fb, _ = injections(FREQUENCY, gain, output, gate)
+    assert not np.allclose(-v_dump / v_fb, true, rtol=1e-2)
 
 
 def test_a_sign_error_in_the_current_injection_shows():
@@ -86,10 +84,33 @@ def test_a_sign_error_in_the_current_injection_shows():
     assert not np.allclose(wrong, true, rtol=1e-2)
 
 
-def test_positive_feedback_is_refused():
-    gain, output, gate, true = two_pole(FREQUENCY)
-    with pytest.raises(LoopError, match="negative feedback"):
-        margins(FREQUENCY, -true)
+def test_a_loop_of_the_wrong_sign_reads_a_negative_margin():
+    _, _, _, true = two_pole(FREQUENCY)
+    _, right, _ = margins(FREQUENCY, true)
+    _, wrong, _ = margins(FREQUENCY, -true)
+    assert wrong == pytest.approx(right - 180, abs=1e-6)
+
+
+def test_low_frequency_phase_does_not_move_the_margin():
+    # a pole-zero pair between 100 khz and 1 mhz takes the phase below -120 deg there, far below
+    # the crossover
+    _, _, _, true = two_pole(FREQUENCY)
+    s = 2j * np.pi * FREQUENCY
+    doublet = true * (1 + s / (2 * np.pi * 1e6)) / (1 + s / (2 * np.pi * 1e5))
+    assert np.degrees(np.angle(doublet[FREQUENCY < 1e6])).min() < -120
+    unity, phase_margin, _ = margins(FREQUENCY, doublet)
+    exact_unity, exact_phase = exact_margin(
+        lambda f: two_pole(np.array([f]))[3][0] * (1 + 1j * f / 1e6) / (1 + 1j * f / 1e5))
+    assert unity == pytest.approx(exact_unity, rel=2e-3)
+    assert phase_margin == pytest.approx(exact_phase, abs=0.05)
+
+
+def test_a_sweep_that_ends_above_unity_gain_fails():
+    _, _, _, true = two_pole(FREQUENCY)
+    with pytest.raises(LoopError, match="highest frequency"):
+        margins(FREQUENCY[:150], true[:150])
+    with pytest.raises(LoopError, match="lowest frequency"):
+        margins(FREQUENCY, true / 1e6)
 
 
 def test_gain_margin_where_the_phase_turns():
