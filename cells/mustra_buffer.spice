@@ -3,7 +3,7 @@
 * bias mirror
 * lvt diode keeps the ibias pin at 0.66 V or more, clear of the bias sink's knee
 XBIAS IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-* tail, 18.75 uA. It slews the 0.13 pF miller cap at about 140 mV/ns, and the load diode is
+* tail, 18.75 uA. It slews the 0.2 pF miller cap at about 90 mV/ns, and the load diode is
 * fast enough that the ramp feed-forward has settled well before a 4 ns charge ends
 XTAIL0 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XTAIL1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -39,14 +39,15 @@ XPULL6 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=
 * compensation
 * about 8 kohm, near 1/gm of the sink in charge, so the zero stays in the left half plane
 XRZ X Z VSS sky130_fd_pr__res_high_po w=0.35 l=8
-* 0.13 pF
-XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 0.2 pF. The feedback gate (xinn) is a large part of out's load and holds the output pole
+* down, so the cap is sized with that gate on out.
+XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ramp feed-forward
-* the same 0.13 pF from the input into the diode side of the load. On a ramp its current is
+* the same 0.2 pF from the input into the diode side of the load. On a ramp its current is
 * mirrored onto x and carries the miller current, so the pair needs no input error to follow
 * the charge. Bottom plate on in, where the integrating capacitor swamps its parasitic.
-XCF D IN sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCF D IN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * fast current replica
 * 11 units, about 62 uA at tt, leave out while the fast current is on cap: the fast current

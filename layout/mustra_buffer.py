@@ -147,7 +147,7 @@ def main(path):
 
     # miller capacitor z to out on the out trunk, feed-forward capacitor d to in on the in trunk,
     # each top plate fed on met4 from the end of its trunk
-    miller_side, feed_side = 8.0, 8.0
+    miller_side, feed_side = 10.0, 10.0
     plate_x = ring_right + 3.0
     out_y, in_y = channel.y_of("OUT"), channel.y_of("IN")
     for top_net, side, plate_y in (("Z", miller_side, out_y - 1.0), ("D", feed_side, in_y - feed_side - 1.0)):
