@@ -40,7 +40,7 @@ Hits that arrive between the fall and the rise of READY are lost and give no REA
 
 ## Calibration
 
-The code of a hit just after a rising CLK edge is MIN (an interval of one period), and that of a hit just before one is MAX (two periods). Calibration sets LSB = T / (MAX - MIN) and CUT = (MAX + MIN) / 2. The hit time is
+The code of a hit just before a rising CLK edge is MIN (an interval of one period), and that of a hit just after one is MAX (two periods). Calibration sets LSB = T / (MAX - MIN) and CUT = (MAX + MIN) / 2. The hit time is
 
 t = C T - (CODE - MIN) LSB + T [CODE > CUT], with C = C_D - 1 - [CODE > CUT],
 
