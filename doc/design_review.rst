@@ -197,10 +197,15 @@ The plan was reviewed before design work started, and a second reading of the pl
      - serious
      - A CPU table of the parent's CI by bench, corners and fault reruns included, was written before any bench changed (``doc/simulation-cost.md``), and CI prints this run's sum beside it.
      - The two CPU sums of ``.ci/run``.
+   * - DR37
+     - Loop benches drove the opened feedback gate from a source, taking its load off DUMP: 68.8 deg read, 59.2 true at ff (discharge from CAP's peak).
+     - serious
+     - Double injection at the gate; compensation capacitors 0.2 pF.
+     - ``stability_discharge_peak``
    * - X1
      - Crossed corner. Fast devices at 1.62 V and 85 C (ff process, low passives), where the buffer has its least margin and the largest lag.
      - check
-     - Every row met. The buffer's worst phase margin is 67.3 deg (discharge), the tracking error 1.7 mV and DUMP less CAP at the end of the charge -12.0 mV. The conversion gave a calibrated error of 0.6 LSB and a bin of 125 ps, and the trim chose code 18. The stretch bench's line departure, +0.116/-0.146 LSB, misses the 0.1 LSB goal at this corner alone. No block was changed for it.
+     - Every row met. The buffer's worst phase margin is 70.8 deg (discharge), the tracking error 1.6 mV and DUMP less CAP at the end of the charge -20.6 mV. The conversion gave a calibrated error of 0.6 LSB and a bin of 125 ps, and the trim chose code 18. The stretch bench's line departure, +0.116/-0.146 LSB, misses the 0.1 LSB goal at this corner alone. No block was changed for it.
      - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
    * - X2
      - Crossed corner. Slow devices at 1.62 V and 85 C (ss process, high passives), where the slow current's compliance is worst.
@@ -210,15 +215,15 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - X3
      - Crossed corner. Fast devices at 1.98 V and -40 C (ff process, low passives).
      - check
-     - Every row met, with a calibrated error of 0.4 LSB, a bin of 125 ps and a worst phase margin of 79.2 deg. The trim chose code 11. No block was changed for it.
+     - Every row met, with a calibrated error of 0.4 LSB, a bin of 125 ps and a worst phase margin of 84.5 deg. The trim chose code 11. No block was changed for it.
      - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
    * - X4
      - Crossed corner. Slow devices with low resistors and capacitors (ss process, 1.62 V, -40 C), the passives against the transistors.
      - check
-     - Every row met, with a calibrated error of 0.4 LSB, a bin of 129.0 ps and a worst phase margin of 75.3 deg. The trim kept code 16. No block was changed for it.
+     - Every row met, with a calibrated error of 0.4 LSB, a bin of 129.0 ps and a worst phase margin of 78.5 deg. The trim kept code 16. No block was changed for it.
      - ``make crossed`` (``doc/crossed-corners.md``), outside CI.
    * - X5
      - Crossed corner. Fast devices with high resistors and capacitors (ff process, 1.98 V, 85 C), the passives against the transistors.
      - check
-     - Every row met, with a calibrated error of 0.4 LSB, a bin of 121.2 ps and a worst phase margin of 81.9 deg. The trim chose code 9, the lowest of any corner. No block was changed for it.
+     - Every row met, with a calibrated error of 0.4 LSB, a bin of 121.2 ps and a worst phase margin of 89.1 deg. The trim chose code 9, the lowest of any corner. No block was changed for it.
      - ``make crossed`` (``doc/crossed-corners.md``), outside CI.

@@ -71,9 +71,11 @@ NOTES = {
             "comparator's trip over the change of the charge window between the two end "
             "conversions.",
     "stability": "The phase margin is given for each load of the buffer (idle, charge and "
-                 "discharge). Tracking is the largest difference between DUMP and CAP over 0.30 "
-                 "to 0.85 V. The DUMP figures are DUMP less CAP during an 8 ns charge (its "
-                 "lowest value and its value at the end) and its highest value after the charge.",
+                 "discharge), the worst over the CAP levels that the load meets, by double "
+                 "injection at the buffer's feedback gate. Tracking is the largest difference "
+                 "between DUMP and CAP over 0.30 to 0.85 V. The DUMP figures are DUMP less CAP "
+                 "during an 8 ns charge (its lowest value and its value at the end) and its "
+                 "highest value after the charge.",
     "mirror": "Each change is the full spread of a current while CAP and DUMP move together over "
               "0.30 to 0.85 V, relative to its value at mid-swing.",
     "noise": "Input-referred rms time noise, an estimate from .noise, and the comparator's part "

@@ -240,8 +240,8 @@ make test
 | `rtl/` | control logic in SystemVerilog and its d_cosim wrapper |
 | `model/` | the real-number model of the analogue part, its testbench, and its typical parameters |
 | `flow/` | configuration and constraints of the OpenROAD flow of the logic |
-| `benches/` | ngspice decks of the conv, held, startup, mirror, stability, noise, power, stretch, trim and pin-kick benches, of the buffer's loop and the comparator on their own, and the block simulations of the density and model benches |
-| `scripts/` | post-processing of the conversion bench, calibration and code density, the density, model, trim, power and flow commands, the synthesis script, the datasheet's plots, the crossed-corner, mismatch and density-sweep records, and the counting ngspice (`scripts/cpu/ngspice`) with the table of CI's ngspice CPU that `.ci/run` prints (`scripts/cpu_table.py`) |
+| `benches/` | ngspice decks of the conv, held, startup, mirror, stability, noise, power, stretch, trim and pin-kick benches, of the buffer's loop and the comparator on their own, the channel's blocks and the loop measurement that the stability and buffer loop decks share, and the block simulations of the density and model benches |
+| `scripts/` | post-processing of the conversion bench and of the buffer's loop gain, calibration and code density, the density, model, trim, power and flow commands, the synthesis script, the datasheet's plots, the crossed-corner, mismatch and density-sweep records, and the counting ngspice (`scripts/cpu/ngspice`) with the table of CI's ngspice CPU that `.ci/run` prints (`scripts/cpu_table.py`) |
 | `tests/` | Python tests, Icarus tests and the logic bench, and the planted faults |
 | `requirements.txt` | the Python packages that the scripts and tests import, installed by `make setup` |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, buffer and comparator, the locked limits and the pending list |

@@ -9,8 +9,10 @@ The locked corners pair slow devices with cold, low supply and high passives, an
 The design changed while these runs were made, so their design states differ:
 
 - commit 548127b: ss_lowcap conv, ff_hot_1v62 conv, ss_hot_1v62 conv
-- commit 4683b41: ss_lowcap trim, ss_lowcap stability, ss_lowcap stretch, ss_lowcap mirror, ss_lowcap noise, ff_hot_1v62 trim, ff_hot_1v62 stability, ff_hot_1v62 stretch, ff_hot_1v62 mirror, ff_hot_1v62 noise, ss_hot_1v62 trim, ss_hot_1v62 stability, ss_hot_1v62 stretch, ss_hot_1v62 mirror, ss_hot_1v62 noise, ff_cold_1v98 conv, ff_cold_1v98 trim, ff_cold_1v98 stability, ff_cold_1v98 stretch, ff_cold_1v98 mirror, ff_cold_1v98 noise, ss_lowrc conv, ss_lowrc trim, ss_lowrc stability, ss_lowrc stretch, ss_lowrc mirror, ss_lowrc noise, ff_highrc conv, ff_highrc trim, ff_highrc stability, ff_highrc stretch, ff_highrc mirror, ff_highrc noise
+- commit 4683b41: ss_lowcap trim, ss_lowcap stretch, ss_lowcap mirror, ss_lowcap noise, ff_hot_1v62 trim, ff_hot_1v62 stretch, ff_hot_1v62 mirror, ff_hot_1v62 noise, ss_hot_1v62 trim, ss_hot_1v62 stretch, ss_hot_1v62 mirror, ss_hot_1v62 noise, ff_cold_1v98 conv, ff_cold_1v98 trim, ff_cold_1v98 stretch, ff_cold_1v98 mirror, ff_cold_1v98 noise, ss_lowrc conv, ss_lowrc trim, ss_lowrc stretch, ss_lowrc mirror, ss_lowrc noise, ff_highrc conv, ff_highrc trim, ff_highrc stretch, ff_highrc mirror, ff_highrc noise
+- commit 367dd0a with uncommitted changes (scripts/crossed.py): ss_lowcap stability, ff_hot_1v62 stability, ss_hot_1v62 stability
 - commit 768ffcb: ss_lowcap comparator, ff_hot_1v62 comparator, ss_hot_1v62 comparator, ff_cold_1v98 comparator, ss_lowrc comparator, ff_highrc comparator
+- commit cccec4f with uncommitted changes (scripts/crossed.py): ff_cold_1v98 stability, ss_lowrc stability, ff_highrc stability
 
 ## Corners
 
@@ -57,16 +59,16 @@ The stretch is the slope of the discharge time against the charge window between
 
 | case | PM idle (deg) | PM charge (deg) | PM discharge (deg) | tracking (mV) | DUMP dip (mV) | DUMP lag at end (mV) | DUMP peak after (mV) | rows |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold, low MIM (ss_lowcap) | 81.3 | 86.8 | 83.1 | 1.49 | -34.8 | -5.79 | 30.1 | stability met |
-| fast and hot at 1.62 V (ff_hot_1v62) | 67.6 | 73.5 | 67.3 | 1.66 | -22.2 | -12 | 36.8 | stability met |
-| slow and hot at 1.62 V (ss_hot_1v62) | 77.6 | 86.1 | 81.2 | 1.71 | -28 | -7.87 | 36.3 | stability met |
-| fast and cold at 1.98 V (ff_cold_1v98) | 79.2 | 85.3 | 79.4 | 1.42 | -22.9 | -10.5 | 13.5 | stability met |
-| slow devices, low passives (ss_lowrc) | 75.3 | 79.4 | 76 | 1.49 | -32.7 | -5.83 | 33.3 | stability met |
-| fast devices, high passives (ff_highrc) | 81.9 | 90.3 | 84.1 | 1.79 | -19.5 | -12.7 | 9.01 | stability met |
+| slow and cold, low MIM (ss_lowcap) | 88.4 | 90 | 86.9 | 1.31 | -68.9 | -6.09 | 28.1 | stability met; stability_discharge_peak met; vstart_stability met |
+| fast and hot at 1.62 V (ff_hot_1v62) | 75.1 | 78.5 | 70.8 | 1.63 | -36.6 | -20.6 | 26 | stability met; stability_discharge_peak met; vstart_stability met |
+| slow and hot at 1.62 V (ss_hot_1v62) | 86.3 | 91.3 | 85.5 | 1.71 | -55.4 | -8.75 | 26.7 | stability met; stability_discharge_peak met; vstart_stability met |
+| fast and cold at 1.98 V (ff_cold_1v98) | 85.7 | 90.4 | 84.5 | 1.38 | -35.9 | -20.6 | 18.4 | stability met; stability_discharge_peak met; vstart_stability met |
+| slow devices, low passives (ss_lowrc) | 82.7 | 81.4 | 78.5 | 1.31 | -64.8 | -6.83 | 29.5 | stability met; stability_discharge_peak met; vstart_stability met |
+| fast devices, high passives (ff_highrc) | 90.2 | 95.2 | 89.1 | 1.73 | -27.6 | -21.5 | 7.21 | stability met; stability_discharge_peak met; vstart_stability met |
 
-Blocks simulated as schematics, as signoff reports them: mustra_bias. Any other block of the bench was simulated from its layout's extraction.
+Blocks simulated as schematics, as signoff reports them: mustra_bias, mustra_vstart, mustra_drive. Any other block of the bench was simulated from its layout's extraction.
 
-The phase margin is given for each load of the buffer (idle, charge and discharge). Tracking is the largest difference between DUMP and CAP over 0.30 to 0.85 V. The DUMP figures are DUMP less CAP during an 8 ns charge (its lowest value and its value at the end) and its highest value after the charge.
+The phase margin is given for each load of the buffer (idle, charge and discharge), the worst over the CAP levels that the load meets, by double injection at the buffer's feedback gate. Tracking is the largest difference between DUMP and CAP over 0.30 to 0.85 V. The DUMP figures are DUMP less CAP during an 8 ns charge (its lowest value and its value at the end) and its highest value after the charge.
 
 ## stretch
 
@@ -140,7 +142,7 @@ signoff sim SCRATCH BENCH --corner CORNER --samples 0 --out build/signoff/crosse
 |---|---|
 | conv | 220 to 278 |
 | trim | 66 to 102 |
-| stability | 76 to 147 |
+| stability | 105 to 159 |
 | stretch | 89 to 115 |
 | comparator | 23 to 26 |
 | mirror | 8 to 8 |
