@@ -170,7 +170,7 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - DR31
      - A conversion remembered the hits before it: six identical 5.6 ns conversions 380 ns apart drifted by 0.037 / 0.077 LSB (tt / ss), a conversion after 4 us of rest read -0.035 / -0.062 LSB against the steady state.
      - serious
-     - The slow node was VGN with IREF, about 700 ns, and two groups kicked it in every conversion: the on-level follower's sinks, near triode with their gates on VGN, and the slow cascode, in triode at the bottom of the swing, so that the slow units' drain followed CAP. The follower's sinks have their own diode, VGN a 2.1 pF capacitor in place of their gates, and a shorter VCN diode keeps the slow cascode saturated (``doc/notes/hit-memory.md``). The spread fell from 0.072 / 0.195 LSB to 0.026 / 0.044 LSB at tt / ss, with 0.047 LSB at ff, in the sign-off of commit 98cf590. At ss_lowcap it reads 0.0665 LSB against 0.05 LSB, and the row stands in the pending list with its attempts. What is left comes at the shortest spacing and where a trip sits near a clock edge, so that the synchronised reset starts a cycle later.
+     - The slow node was VGN with IREF, about 700 ns, and two groups kicked it in every conversion: the on-level follower's sinks, near triode with their gates on VGN, and the slow cascode, in triode at the bottom of the swing, so that the slow units' drain followed CAP. The follower's sinks have their own diode, VGN a 2.1 pF capacitor in place of their gates, and a shorter VCN diode keeps the slow cascode saturated (``doc/notes/hit-memory.md``). The spread fell from 0.072 / 0.195 LSB to 0.026 / 0.044 LSB at tt / ss, with 0.047 LSB at ff, in the sign-off of commit 98cf590. At ss_lowcap it reads 0.0665 LSB against 0.05 LSB there, and 0.0605 LSB in the sign-off of commit a0f223f, and the row stands in the pending list with its attempts. What is left comes at the shortest spacing and where a trip sits near a clock edge, so that the synchronised reset starts a cycle later.
      - ``hit_memory`` and ``hit_memory_settle`` at every corner (``benches/hit_memory.sp``).
    * - DR32
      - A hit_memory row around a short train and 2 us of rest would read about 0.02 LSB and pass while rest and train differ by 0.077 LSB at ss.

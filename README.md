@@ -29,61 +29,63 @@ The datasheet, with every figure at every corner, is doc/datasheet.md.
 
 The core (mirror arrays with the trim units, steering switches, reset switch and the MIM array), the buffer and the comparator are drawn by klayout.db scripts in `layout/` and simulated from their extractions in every whole-circuit figure below. The bias and the drive are simulated as schematics with junction areas and estimated wire loads, and the logic from its RTL through d_cosim. The DNL, INL and agreement rows come from the real-number model in `model/`, whose parameters the density and model benches take from block simulations of the same netlists at each corner. The ss_lowcap corner pairs slow devices at 1.62 V and -40 C with low MIM capacitance. Every row is judged at TRIM = 16.
 
-The figures were printed by the whole sign-off of commit 98cf590, `signoff run` of the four configurations in `signoff/`, as `.ci/run` called them on a clean clone on 2026-12-20 with an empty HOME. The core, buffer and comparator configurations ended SIGNOFF PASS. The whole circuit ended SIGNOFF OPEN: every row was met except the memory row at ss_lowcap, which stands in `signoff/pending` (below). All four planted faults were caught. The run took 2402 s on 8 cores and 14,730 s of ngspice CPU.
+The figures were printed by the whole sign-off of commit a0f223f, `signoff run` of the four configurations in `signoff/`, as `.ci/run` called them on a clean clone on 2026-12-21 with an empty HOME. The core, buffer and comparator configurations ended SIGNOFF PASS. The whole circuit ended SIGNOFF OPEN: every row was met except the memory row at ss_lowcap, which stands in `signoff/pending` (below). All four planted faults were caught. The run took 2285 s on 8 cores and 14,401 s of ngspice CPU.
 
 | row | limit | tt | ss | ff | ss_lowcap | netlist | calibration | bench |
 |---|---|---|---|---|---|---|---|---|
 | good conversions of six | 6 | 6 | 6 | 6 | 6 | extracted | | conv |
-| calibrated code error | 1 LSB at tt (5 mismatch samples), 2 LSB | 0.4 LSB, samples 0.4 to 0.6 LSB | 0.6 LSB | 0.4 LSB | 0.8 LSB | extracted | after | conv |
+| calibrated code error | 1 LSB at tt (5 mismatch samples), 2 LSB | 0.4 LSB, samples 0.4 to 0.8 LSB | 0.6 LSB | 0.4 LSB | 0.8 LSB | extracted | after | conv |
 | bin width, T / (MAX - MIN) | 115 to 135 ps | 125 ps | 125 ps | 125 ps | 125 ps | extracted | before | conv |
 | codes at 4.005 and 7.995 ns (MIN, MAX) | | 37, 69 | 37, 69 | 38, 70 | 37, 69 | extracted | before | conv |
-| analogue stretch, slope between the end conversions | | 32.57 | 32.08 | 32.95 | 32.02 | extracted | before | conv |
+| analogue stretch, slope between the end conversions | | 32.57 | 32.08 | 32.96 | 32.04 | extracted | before | conv |
 | dead time, hit to READY, 8 ns charge | 340 ns | 304 ns | 304 ns | 308 ns | 304 ns | extracted | | conv |
 | fast-to-slow ratio, sigma / mean | 1.2 % | 0.63 % | | | | extracted | before | mirror, 30 samples |
-| buffer phase margin, worst load | 60 deg | 78.7 deg | 90.8 deg | 68.8 deg | 81.6 deg | extracted | | stability |
+| buffer phase margin, worst load | 60 deg | 84.1 deg | 95.7 deg | 73.1 deg | 86.9 deg | extracted | | stability |
+| buffer phase margin, discharge from CAP's peak | 60 deg at ff | 84.1 deg | 95.7 deg | 73.1 deg | 86.9 deg | extracted | | stability |
+| buffer gain margin, worst load | | 13.1 dB | 11.6 dB | 14.7 dB | 11.0 dB | extracted | | stability |
 | start-voltage copy's phase margin, worst load | 60 deg | 89.1 deg | 89.7 deg | 88.7 deg | 89.6 deg | schematic | | stability |
 | buffer tracking error, 0.30 to 0.85 V | | 1.1 mV | 1.3 mV | 1.7 mV | 1.3 mV | extracted | | stability |
-| DUMP less CAP 4 ns into the charge | | -5.8 mV | +1.3 mV | -12.1 mV | -1.0 mV | extracted | | stability |
-| DUMP less CAP at the end of an 8 ns charge | | -10.3 mV | -7.0 mV | -13.7 mV | -5.8 mV | extracted | | stability |
+| DUMP less CAP 4 ns into the charge | | -5.1 mV | +5.3 mV | -15.8 mV | +1.7 mV | extracted | | stability |
+| DUMP less CAP at the end of an 8 ns charge | | -16.2 mV | -5.3 mV | -23.9 mV | -6.1 mV | extracted | | stability |
 | total power, 1.8 V, 27 C, one hit per us | 0.8 mW | 0.606 mW | | | | extracted | | power |
 | input-referred time noise (stretch) | 20 ps | 9.9 ps | 9.2 ps | 10.5 ps | 9.2 ps | extracted | | noise, .noise estimate |
 | CODE with the comparator input held | 127 | 127 | 127 | 127 | 127 | extracted | | held |
 | discharge cycles before that abort | 3 | 3 | 3 | 3 | 3 | extracted | | held |
 | READY rise after that abort | 60 ns | 28 ns | 28 ns | 28 ns | 28 ns | extracted | | held |
-| \|DNL\|, code density of 20,000 hits | 0.5 LSB | 0.08 LSB | 0.07 LSB | 0.07 LSB | 0.07 LSB | model | after | density |
-| \|INL\| (stretch) | 1 LSB, and 0.2 LSB (own row) | 0.07 LSB | 0.09 LSB | 0.12 LSB | 0.06 LSB | model | after | density |
+| \|DNL\|, code density of 20,000 hits | 0.5 LSB | 0.08 LSB | 0.06 LSB | 0.07 LSB | 0.07 LSB | model | after | density |
+| \|INL\| (stretch) | 1 LSB, and 0.2 LSB (own row) | 0.08 LSB | 0.09 LSB | 0.11 LSB | 0.07 LSB | model | after | density |
 | model against transistors, calibrated codes | 1 LSB | 0 LSB | 0.81 LSB | 1 LSB | 0.81 LSB | model, extracted | after | model |
-| the same from the trip times | | 0.04 LSB | 0.02 LSB | 0.03 LSB | 0.04 LSB | model, extracted | after | model |
+| the same from the trip times | | 0.03 LSB | 0.02 LSB | 0.03 LSB | 0.04 LSB | model, extracted | after | model |
 | start-up after a 1 us supply ramp | 20 us | 13.5 us | 13.5 us | 13.4 us | 13.2 us | extracted | | startup |
-| discharge time off a straight line through six charges | 0.1 LSB | -0.013 to +0.012 LSB | -0.015 to +0.019 LSB | -0.030 to +0.028 LSB | -0.026 to +0.017 LSB | extracted | before | stretch |
-| trimmed stretch's distance from 32 | 0.25 % | 0.20 %, samples 0.04 to 0.14 % | 0.09 % | 0.15 % | 0.10 % | extracted | | trim |
-| chosen trim code | 1 to 30 | 12, samples 9 to 12 | 16 | 8 | 16 | extracted | | trim |
-| trimmed stretch, simulated | | 32.06 | 32.03 | 31.95 | 32.03 | extracted | | trim |
+| discharge time off a straight line through six charges | 0.1 LSB | -0.018 to +0.011 LSB | -0.031 to +0.039 LSB | -0.022 to +0.019 LSB | -0.016 to +0.011 LSB | extracted | before | stretch |
+| trimmed stretch's distance from 32 | 0.25 % | 0.10 %, samples 0.02 to 0.14 % | 0.05 % | 0.17 % | 0.08 % | extracted | | trim |
+| chosen trim code | 1 to 30 | 12, samples 9 to 12 | 16 | 9 | 16 | extracted | | trim |
+| trimmed stretch, simulated | | 32.03 | 31.99 | 32.06 | 32.03 | extracted | | trim |
 | codes whose I_F does not exceed the previous code's | 0 | 0, every sample 0 | 0 | 0 | 0 | extracted | | trim |
-| memory, spread over rest, 380 ns and the shortest spacing | 0.05 LSB | 0.026 LSB | 0.044 LSB | 0.047 LSB | 0.067 LSB, missed | extracted | before | hit_memory |
-| memory, last two conversions of either train | 0.005 LSB | 0.001 LSB | 0.001 LSB | 0.001 LSB | 0.001 LSB | extracted | before | hit_memory |
-| trip shift, 3 x 35 fC out of VSTART before the hit | 0.1 LSB | +0.0014 LSB | +0.0011 LSB | | | extracted | before | pin_kick |
-| trip shift, the same before the trip | 0.1 LSB | -0.0004 LSB | -0.0004 LSB | | | extracted | before | pin_kick |
-| undisturbed conversions, after less before | 0.01 LSB | +0.0018 LSB | +0.0018 LSB | | | extracted | before | pin_kick |
+| memory, spread over rest, 380 ns and the shortest spacing | 0.05 LSB | 0.015 LSB | 0.031 LSB | 0.039 LSB | 0.060 LSB, missed | extracted | before | hit_memory |
+| memory, last two conversions of either train | 0.005 LSB | 0.001 LSB | 0.001 LSB | 0.0015 LSB | 0.001 LSB | extracted | before | hit_memory |
+| trip shift, 3 x 35 fC out of VSTART before the hit | 0.1 LSB | +0.0013 LSB | +0.0011 LSB | | | extracted | before | pin_kick |
+| trip shift, the same before the trip | 0.1 LSB | -0.0005 LSB | -0.0001 LSB | | | extracted | before | pin_kick |
+| undisturbed conversions, after less before | 0.01 LSB | +0.0020 LSB | +0.0018 LSB | | | extracted | before | pin_kick |
 | logic outputs unknown after reset | 0 | 0 | | | | RTL | | logic (Icarus) |
 | logic bench failures | 0 | 0 | | | | RTL and model | | logic (Icarus) |
 | setup slack, slow and fast corners, 5 % derate | 0 ns | 0.377 ns | | | | routed logic | | flow |
 | hold slack, the same | 0 ns | 0.213 ns | | | | routed logic | | flow |
 | detailed-route violations | 0 | 0 | | | | routed logic | | flow |
 
-The bias, the start-voltage copy and the drive are schematics with estimated wire loads, so signoff calls every whole-circuit row "met on the schematic". The memory, pin-kick and copy rows are the project's own, with the held, start-up, line, INL and trim rows.
+The bias, the start-voltage copy and the drive are schematics with estimated wire loads, so signoff calls every whole-circuit row "met on the schematic". The memory, pin-kick and copy rows, the buffer's margin in the discharge from CAP's peak, and the held, start-up, line, INL and trim rows are the project's own.
 
-The held rows, the start-up row, the line rows, the model's INL held to 0.2 LSB and the trim rows are the project's own. The held rows hold the discharge abort on transistors, with the comparator input held 50 mV below VSTART, so that it never reports CAP above VSTART. The line rows and the INL row were printed as goals until every corner met them, and now gate the sign-off like the others.
+The held rows hold the discharge abort on transistors, with the comparator input held 50 mV below VSTART, so that it never reports CAP above VSTART. The line rows and the INL row were printed as goals until every corner met them, and now gate the sign-off like the others.
 
 The drawn blocks, each of which has no error in the kit's KLayout DRC deck or in Magic's full rules and matches its schematic in LVS (density and antenna rules are not run):
 
 | block | size | devices | own rows, tt / ss / ff | configuration |
 |---|---|---|---|---|
 | core | 138.24 x 145.52 um, 20,116 um2 | 186, 18 ports | bin of the core alone 123.1 / 124.6 / 121.8 ps (115 to 135 ps) | signoff/mustra_core.toml |
-| buffer | 3,621.3 um2 | 29 | phase margin with the drawn core on its output 77.4 / 90.1 / 67.7 deg (60 deg); supply current in idle and discharge less 13 bias units +1.1 / -1.5 / +2.9 uA (4 uA); static current of the replica switches with the fast dump gate at the on-level 0.0 / 0.0 / 0.80 uA (2 uA) | signoff/mustra_buffer.toml |
+| buffer | 3,833.8 um2 | 29 | phase margin with the drawn core on its output 84.1 / 95.7 / 73.1 deg (60 deg); supply current in idle and discharge less 13 bias units +1.0 / -1.5 / +2.9 uA (4 uA); static current of the replica switches with the fast dump gate at the on-level 0.0 / 0.0 / 0.80 uA (2 uA) | signoff/mustra_buffer.toml |
 | comparator | 61.70 x 27.85 um, 1,718 um2 | 25 | fall delay at 1.56 mV/ns 8.0 / 8.3 / 9.4 ns (10 ns), hysteresis 3.3 / 2.8 / 4.1 mV (1 to 10 mV) | signoff/mustra_comparator.toml |
 
-The buffer's rows other than the phase margin come from its own supply at the operating point of each load (buffer loop bench, `signoff run signoff/mustra_buffer.toml` on commit 768ffcb). Its bias pin sets 13 units of current in every state (the diode, the tail's 3, the pull-up's 7 and the replica's 2 feeds), 6.32 uA each at ff, and the buffer drew 85.0 uA idle, 146.2 uA in the charge and 84.7 uA in the discharge there. The charge adds the replica sink, 61.2 uA at ff and 51.2 uA at ss, which runs short of its 11 units by design and so is not held to them. With the fast dump gate at the on-level, 0.54 V at ff, the replica switches' inverter conducts 0.80 uA and the supply switch 70 pA (schematic operating point), so the circuit was left as it is.
+The buffer's rows other than the phase margin come from its own supply at the operating point of each load (buffer loop bench, sign-off of commit a0f223f). Its bias pin sets 13 units of current in every state (the diode, the tail's 3, the pull-up's 7 and the replica's 2 feeds), 6.32 uA each at ff, and the buffer drew 85.0 uA idle, 146.2 uA in the charge and 84.7 uA in the discharge there. The charge adds the replica sink, 61.2 uA at ff and 51.2 uA at ss, which runs short of its 11 units by design and so is not held to them. With the fast dump gate at the on-level, 0.54 V at ff, the replica switches' inverter conducts 0.80 uA and the supply switch 70 pA (schematic operating point), so the circuit was left as it is.
 
 The plots are made from the GDS by `make layout-png`.
 
@@ -146,7 +148,7 @@ The hit_memory bench converts a 5.6 ns interval on the whole circuit from the op
 | shortest train less the 380 ns train | | +0.036 / +0.119 LSB | +0.015 / +0.050 LSB | the same |
 | last two conversions of either train | 0.005 LSB | 0.002 / 0.006 LSB | 0.001 / 0.001 LSB | the same |
 
-The before runs stopped with a time step too small at their last time point, after every measure had been taken. The after figures are the memory fix alone, before the channel's copy of VSTART was merged. On the merged channel the spread reads 0.026 LSB at tt and 0.044 LSB at ss (hit_memory deck of commit e973629, one `signoff sim` each), 0.047 LSB at ff and 0.0665 LSB at ss_lowcap (commit 69b5aec), so the row is missed at ss_lowcap and stands in `signoff/pending` with its attempts. At ss_lowcap the 380 ns train itself steps by 0.027 LSB between its second and third conversions, where the trip moves across a clock edge and the reset starts a cycle later, with CAP a few mV further below the start level. What is left comes at the shortest spacing, where a hit arrives 18 ns after the reset began, and from that reset timing. Each whole-circuit run takes 560 to 730 s of ngspice CPU.
+The before runs stopped with a time step too small at their last time point, after every measure had been taken. The after figures are the memory fix alone, before the channel's copy of VSTART was merged. On the merged channel the spread reads 0.026 LSB at tt and 0.044 LSB at ss (hit_memory deck of commit e973629, one `signoff sim` each), 0.047 LSB at ff and 0.0665 LSB at ss_lowcap (commit 69b5aec). With the buffer's larger compensation capacitors it reads 0.015, 0.031, 0.039 and 0.060 LSB at tt, ss, ff and ss_lowcap (sign-off of commit a0f223f), so the row is missed at ss_lowcap and stands in `signoff/pending` with its attempts. At ss_lowcap the 380 ns train itself steps by 0.027 LSB between its second and third conversions, where the trip moves across a clock edge and the reset starts a cycle later, with CAP a few mV further below the start level. What is left comes at the shortest spacing, where a hit arrives 18 ns after the reset began, and from that reset timing. Each whole-circuit run takes 560 to 730 s of ngspice CPU.
 
 ### Model, logic and flow
 
@@ -156,11 +158,11 @@ The whole codes of MAX - MIN can only read 121, 125 or 129 ps, so the conv bench
 
 ### Faults, corners and mismatch
 
-The planted faults are patches that the sign-off applies to a copy. The buffer's Miller capacitor drawn at a quarter of its area in the layout script must fail the buffer configuration's phase-margin row, and gave 27.5 to 46.2 deg there (the whole circuit's stability row read 34.8 deg at tt in a patched copy, but it takes 200 to 300 s a corner against 10 s). A second hit-synchroniser stage ends the charge one clock edge late, which moves every timestamp by a period, and the logic bench reported 7628 failures. The comparator's tail devices drawn 0.75 um wide instead of 6 um in its layout script give a fall delay of 22.6 ns at tt, the model aborts the 4.0 and 4.8 ns conversions with CODE 127, and its code density read a DNL of 11.1 LSB at tt in a patched copy. In code density CODE 127 counts as a code of its own, because its hits lie inside the period. The core's layout fault opens a dummy's gate, which LVS catches.
+The planted faults are patches that the sign-off applies to a copy. The buffer's Miller capacitor drawn at a quarter of its area in the layout script must fail the buffer configuration's phase-margin row, and gave 26.6 to 50.1 deg there. The whole circuit's stability row would catch it too, but its bench runs at four corners and takes about 150 s of CPU a corner against the buffer bench's 100 s. A second hit-synchroniser stage ends the charge one clock edge late, which moves every timestamp by a period, and the logic bench reported 7628 failures. The comparator's tail devices drawn 0.75 um wide instead of 6 um in its layout script give a fall delay of 22.6 ns at tt, the model aborts the 4.0 and 4.8 ns conversions with CODE 127, and its code density read a DNL of 11.1 LSB at tt in a patched copy. In code density CODE 127 counts as a code of its own, because its hits lie inside the period. The core's layout fault opens a dummy's gate, which LVS catches.
 
-Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every locked row and trim row was met there (doc/crossed-corners.md). The stretch at TRIM = 16 spans 31.7 to 33.0 over those corners, and the trim chose codes 9 to 18. The comparator's bench runs there from its own configuration, and its fall delay reads 7.5 to 9.6 ns against the 10 ns row (crossed corners of commit 768ffcb). The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md. All 30 samples meet the 1 LSB limit of the calibrated error, with 0.4 to 0.8 LSB.
+Crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are run outside CI by `make crossed`, and every locked row and trim row was met there (doc/crossed-corners.md). The stretch at TRIM = 16 spans 31.7 to 33.0 over those corners, and the trim chose codes 9 to 18. The comparator's bench runs there from its own configuration, and its fall delay reads 7.5 to 9.6 ns against the 10 ns row (crossed corners of commit 768ffcb). The stability bench was run there again on the circuit of commit 367dd0a, and the buffer's worst margin is 70.8 deg, with fast devices at 1.62 V and 85 C. The mismatch run of 30 samples at tt, `make mismatch`, is recorded in doc/mismatch.md. All 30 samples meet the 1 LSB limit of the calibrated error, with 0.4 to 0.8 LSB.
 
-CI's cost is counted in ngspice CPU, not minutes, because a later machine may have two cores. `.ci/run` puts a counting ngspice (`scripts/cpu/ngspice`) first on PATH, and at its end prints every run's CPU summed by configuration and bench (`scripts/cpu_table.py`), beside the same table of the parent commit's CI (`doc/ci-cpu-reference.csv`, 15,640 s in 135 runs on commit 371b98d). The CI of commit 98cf590 took 14,730 s in 140 runs on the same machine, run the same way, 0.94 of the parent's, against an aim of 0.7. KLU, coarser steps where the figures held, a coarser tracking sweep and the Miller-cap fault on the buffer's own bench took the parent's benches to 0.71 of their CPU (11,146 s). The new hit_memory bench (2,835 s at four corners on the whole circuit) and pin-kick bench (749 s at two) took the rest. The record Simulation cost in doc/ has each lever's check and what is left.
+CI's cost is counted in ngspice CPU, not minutes, because a later machine may have two cores. `.ci/run` puts a counting ngspice (`scripts/cpu/ngspice`) first on PATH, and at its end prints every run's CPU summed by configuration and bench (`scripts/cpu_table.py`), beside the same table of the parent commit's CI (`doc/ci-cpu-reference.csv`, 15,640 s in 135 runs on commit 371b98d). The CI of commit 98cf590 took 14,730 s in 140 runs on the same machine, run the same way, 0.94 of the parent's, against an aim of 0.7. KLU, coarser steps where the figures held, a coarser tracking sweep and the Miller-cap fault on the buffer's own bench took the parent's benches to 0.71 of their CPU (11,146 s). The new hit_memory bench (2,835 s at four corners on the whole circuit) and pin-kick bench (749 s at two) took the rest. The CI of commit a0f223f, whose loop benches measure the buffer by double injection, took 14,401 s, 0.92 of the parent's. The record Simulation cost in doc/ has each lever's check and what is left.
 
 ## Sign-off
 

@@ -50,30 +50,32 @@ MIN and MAX can be found in two ways. In the field and in the model, code densit
 
 ## Electrical characteristics
 
-Every figure is tagged with the netlist it comes from (model, schematic or extracted) and with whether it is taken before or after calibration. "Extracted" means the whole circuit or block with the core, the buffer and the comparator extracted from their layouts, and the bias and drive as schematics with junction areas and wire estimates. The logic takes part through its RTL. "Model" is the real-number model, whose parameters come from block simulations of the same netlists at the same corner. Every figure is taken at TRIM = 16. The table's figures were printed by the sign-off of commit 98cf590, run by `.ci/run` on a clean clone on 2026-12-20. The bias, the start-voltage copy and the drive are schematics. The paragraphs below and the later sections name their own runs, several of them earlier commits.
+Every figure is tagged with the netlist it comes from (model, schematic or extracted) and with whether it is taken before or after calibration. "Extracted" means the whole circuit or block with the core, the buffer and the comparator extracted from their layouts, and the bias and drive as schematics with junction areas and wire estimates. The logic takes part through its RTL. "Model" is the real-number model, whose parameters come from block simulations of the same netlists at the same corner. Every figure is taken at TRIM = 16. The table's figures were printed by the sign-off of commit a0f223f, run by `.ci/run` on a clean clone on 2026-12-21. The bias, the start-voltage copy and the drive are schematics. The paragraphs below and the later sections name their own runs, several of them earlier commits.
 
 | parameter | limit | tt | ss | ff | ss_lowcap | netlist | calibration |
 |---|---|---|---|---|---|---|---|
 | codes at 4.005 and 7.995 ns (MIN, MAX) | | 37, 69 | 37, 69 | 38, 70 | 37, 69 | extracted | before |
 | bin width, T / (MAX - MIN) | 115 to 135 ps | 125 ps | 125 ps | 125 ps | 125 ps | extracted | before |
-| analogue stretch, slope between the end conversions | | 32.57 | 32.08 | 32.95 | 32.02 | extracted | before |
+| analogue stretch, slope between the end conversions | | 32.57 | 32.08 | 32.96 | 32.04 | extracted | before |
 | calibrated code error, intervals 4.8 to 7.2 ns | 1 LSB at tt, 2 LSB | 0.4 LSB | 0.6 LSB | 0.4 LSB | 0.8 LSB | extracted | after |
-| the same, 5 mismatch samples | 1 LSB | 0.4 to 0.6 LSB | | | | extracted | after |
+| the same, 5 mismatch samples | 1 LSB | 0.4 to 0.8 LSB | | | | extracted | after |
 | fast-to-slow current ratio, sigma / mean, 30 mismatch samples | 1.2 % | 0.63 % | | | | extracted | before |
-| discharge time off a straight line through six charges from 4 to 8 ns | 0.1 LSB (own row) | -0.013 to +0.012 LSB | -0.015 to +0.019 LSB | -0.030 to +0.028 LSB | -0.026 to +0.017 LSB | extracted | before |
-| MIN, MAX from code density, 20,000 hits | | 37.53, 69.35 | 37.28, 68.71 | 37.90, 70.00 | 37.19, 68.45 | model | before |
-| LSB from code density | | 125.7 ps | 127.3 ps | 124.6 ps | 127.9 ps | model | after |
-| \|DNL\| | 0.5 LSB | 0.08 LSB | 0.07 LSB | 0.07 LSB | 0.07 LSB | model | after |
-| \|INL\| (stretch) | 1 LSB, and 0.2 LSB (own row) | 0.07 LSB | 0.09 LSB | 0.12 LSB | 0.06 LSB | model | after |
+| discharge time off a straight line through six charges from 4 to 8 ns | 0.1 LSB (own row) | -0.018 to +0.011 LSB | -0.031 to +0.039 LSB | -0.022 to +0.019 LSB | -0.016 to +0.011 LSB | extracted | before |
+| MIN, MAX from code density, 20,000 hits | | 37.52, 69.36 | 37.28, 68.72 | 37.89, 70.01 | 37.19, 68.45 | model | before |
+| LSB from code density | | 125.6 ps | 127.2 ps | 124.6 ps | 127.9 ps | model | after |
+| \|DNL\| | 0.5 LSB | 0.08 LSB | 0.06 LSB | 0.07 LSB | 0.07 LSB | model | after |
+| \|INL\| (stretch) | 1 LSB, and 0.2 LSB (own row) | 0.08 LSB | 0.09 LSB | 0.11 LSB | 0.07 LSB | model | after |
 | model against transistors, worst calibrated code difference | 1 LSB | 0 LSB | 0.81 LSB | 1 LSB | 0.81 LSB | model, extracted | after |
-| the same from the trip times, as fractions of a code | | 0.04 LSB | 0.02 LSB | 0.03 LSB | 0.04 LSB | model, extracted | after |
+| the same from the trip times, as fractions of a code | | 0.03 LSB | 0.02 LSB | 0.03 LSB | 0.04 LSB | model, extracted | after |
 | dead time, HIT to READY, 8 ns charge | 340 ns | 304 ns | 304 ns | 308 ns | 304 ns | extracted | |
-| CAP peak, 8 ns charge | | 0.660 V | 0.622 V | 0.702 V | 0.695 V | extracted | |
+| CAP peak, 8 ns charge | | 0.646 V | 0.610 V | 0.686 V | 0.679 V | extracted | |
 | input-referred rms time noise (stretch), .noise estimate | 20 ps | 9.9 ps | 9.2 ps | 10.5 ps | 9.2 ps | extracted | |
-| buffer phase margin, worst of idle, charge and discharge | 60 deg | 78.7 deg | 90.8 deg | 68.8 deg | 81.6 deg | extracted | |
+| buffer phase margin, worst of idle, charge and discharge | 60 deg | 84.1 deg | 95.7 deg | 73.1 deg | 86.9 deg | extracted | |
+| buffer phase margin, discharge from CAP's peak | 60 deg at ff (own row) | 84.1 deg | 95.7 deg | 73.1 deg | 86.9 deg | extracted | |
+| buffer gain margin, worst load | | 13.1 dB | 11.6 dB | 14.7 dB | 11.0 dB | extracted | |
 | buffer tracking error, 0.30 to 0.85 V | | 1.1 mV | 1.3 mV | 1.7 mV | 1.3 mV | extracted | |
-| DUMP less CAP 4 ns into the charge | | -5.8 mV | +1.3 mV | -12.1 mV | -1.0 mV | extracted | |
-| DUMP less CAP at the end of an 8 ns charge | | -10.3 mV | -7.0 mV | -13.7 mV | -5.8 mV | extracted | |
+| DUMP less CAP 4 ns into the charge | | -5.1 mV | +5.3 mV | -15.8 mV | +1.7 mV | extracted | |
+| DUMP less CAP at the end of an 8 ns charge | | -16.2 mV | -5.3 mV | -23.9 mV | -6.1 mV | extracted | |
 | comparator fall delay at 1.56 mV/ns, on the bias block | 10 ns (own row) | 8.0 ns | 8.3 ns | 9.4 ns | | extracted comparator | |
 | comparator hysteresis | 1 to 10 mV (own row) | 3.3 mV | 2.8 mV | 4.1 mV | | extracted comparator | |
 | start-up, nodes within 1 mV after a 1 us supply ramp | 20 us (own row) | 13.5 us | 13.5 us | 13.4 us | 13.2 us | extracted | |
@@ -82,6 +84,8 @@ Every figure is tagged with the netlist it comes from (model, schematic or extra
 | total power, 1.8 V, 27 C, one hit per us | 0.8 mW | 0.606 mW | | | | extracted | |
 
 The calibrated code error uses whole-code MIN and MAX from the two end conversions of the same run, and the four intervals at 4.8, 5.6, 6.4 and 7.2 ns, each placed so that the quantisation of MIN and MAX costs at most 0.85 LSB on an ideal converter. The model and the transistors agree on the analogue trip time within 0.06 of a code at every corner. A whole code can still differ by one where a trip falls close to a clock edge, which is why the agreement reads 1 LSB at ss (the 5.6 and 7.2 ns conversions give 50 and 63 in the model and 49 and 62 on transistors) and about 0.8 LSB at ff and ss_lowcap, where MAX differs by one.
+
+The buffer's loop is measured closed, on the channel's blocks with the drive at static logic levels, by a voltage and then a current injected at its feedback gate, so that the gate's load stays on DUMP. Its phase margin is the worst over idle with the reset switch closed, four CAP levels of the charge from the copy of VSTART to the peak of an 8 ns charge, and four levels of the discharge from that peak to 10 ns of discharge slope below the copy. The discharge from the peak has the least margin at every corner, and the crossover there lies at 92, 105, 82 and 109 MHz at tt, ss, ff and ss_lowcap. At ff, 1.62 V and 85 C, a crossed corner, the margin is 70.8 deg (`make crossed` on the circuit of commit 367dd0a, doc/crossed-corners.md).
 
 The comparator's rows come from its own configuration, where the drawn comparator runs on the bias block and its input ramps at the discharge slope. Its delay is taken from the crossing of its falling threshold, as the model takes it. Measured from the crossing of VSTART instead it reads 8.2, 7.8 and 10.3 ns at tt, ss and ff.
 
@@ -114,7 +118,7 @@ Each conversion disturbs the reference node VGN and the fast array's gate VGP, w
 | shortest train less the 380 ns train | +0.036 LSB | +0.119 LSB | +0.015 LSB | +0.050 LSB | extracted | before |
 | spread, max less min (0.05 LSB) | 0.072 LSB | 0.195 LSB | 0.031 LSB | 0.050 LSB | extracted | before |
 
-Before is the design as it stood at commit d5aef2d, run with a 400 ps maximum step. Those runs stopped with a time step too small at their last time point, after every measure had been taken, so `signoff sim` did not judge them. After is commit 19959bd with the bench's 100 ps step (`signoff sim signoff/mustra.toml hit_memory`). With the 400 ps step the design after the change read 0.029 LSB at tt and 0.050 LSB at ss (commit 509185b, the same caveat), so the step does not explain the change. The memory came from two kicks into VGN. The on-level follower's sinks sat near or in triode with their gates on VGN, and each fast gate edge that lifted VON pulled charge into VGN through them. The slow cascode sat in triode at the bottom of the swing, so the slow units' drain followed CAP by about 50 mV and carried charge into VGN for the whole discharge. The follower's sinks now have a diode of their own, and the VCN diode keeps the slow cascode saturated over most of the swing. At ff the spread was 0.038 LSB (commit 79548d6). Those figures are the memory fix alone. On the merged channel, with its own copy of VSTART, the spread reads 0.026 LSB at tt, 0.044 LSB at ss (commit e973629), 0.047 LSB at ff and 0.0665 LSB at ss_lowcap (commit 69b5aec), each with both trains settled within 0.00125 LSB. The row is missed at ss_lowcap and stands in the pending list. What is left appears at the shortest spacing, where a hit comes 18 ns after the reset began, and where a trip moves across a clock edge so that the reset starts a cycle later, as the 380 ns train shows at ss_lowcap with a step of 0.027 LSB between its second and third conversions.
+Before is the design as it stood at commit d5aef2d, run with a 400 ps maximum step. Those runs stopped with a time step too small at their last time point, after every measure had been taken, so `signoff sim` did not judge them. After is commit 19959bd with the bench's 100 ps step (`signoff sim signoff/mustra.toml hit_memory`). With the 400 ps step the design after the change read 0.029 LSB at tt and 0.050 LSB at ss (commit 509185b, the same caveat), so the step does not explain the change. The memory came from two kicks into VGN. The on-level follower's sinks sat near or in triode with their gates on VGN, and each fast gate edge that lifted VON pulled charge into VGN through them. The slow cascode sat in triode at the bottom of the swing, so the slow units' drain followed CAP by about 50 mV and carried charge into VGN for the whole discharge. The follower's sinks now have a diode of their own, and the VCN diode keeps the slow cascode saturated over most of the swing. At ff the spread was 0.038 LSB (commit 79548d6). Those figures are the memory fix alone. On the merged channel, with its own copy of VSTART, the spread reads 0.026 LSB at tt, 0.044 LSB at ss (commit e973629), 0.047 LSB at ff and 0.0665 LSB at ss_lowcap (commit 69b5aec), each with both trains settled within 0.00125 LSB. With the buffer's larger compensation capacitors it reads 0.015, 0.031, 0.039 and 0.060 LSB (sign-off of commit a0f223f). The row is missed at ss_lowcap and stands in the pending list. What is left appears at the shortest spacing, where a hit comes 18 ns after the reset began, and where a trip moves across a clock edge so that the reset starts a cycle later, as the 380 ns train shows at ss_lowcap with a step of 0.027 LSB between its second and third conversions.
 
 ## Ratio trim
 
@@ -184,7 +188,7 @@ The total is the analogue power plus the logic's idle and counting power weighte
 | block | area | from |
 |---|---|---|
 | core: mirror arrays with the trim units, steering and reset switches, 1 pF MIM array | 138.24 x 145.52 um, 20,116 um2 | layout/mustra_core.py, LVS matched (186 devices, 18 ports) |
-| buffer: input pair, loads, replica sink, Miller and feed-forward MIM capacitors, nulling resistor | 3,709.9 um2 | layout/mustra_buffer.py, LVS matched (29 devices) |
+| buffer: input pair, loads, replica sink, Miller and feed-forward MIM capacitors, nulling resistor | 3,833.8 um2 | layout/mustra_buffer.py, LVS matched (29 devices) |
 | comparator | 61.70 x 27.85 um, 1,718 um2 | layout/mustra_comparator.py, LVS matched (25 devices) |
 | control logic | 1,294 um2 of cells (171 cells with 46 tap cells) on a 70 x 70 um die | the kit's stock OpenROAD flow, sky130_fd_sc_hd, routed with no violation |
 
@@ -214,7 +218,7 @@ The drawn blocks, from `make layout-png`:
 
 - The noise figure is an estimate from .noise of the comparator and the current sources, referred to the input through the charge slope, because ngspice has no periodic noise analysis and its devices are silent in transient.
 - Mismatch is run at tt only: 5 samples of the whole conversion and of the trim in sign-off, 30 samples of the ratio, and 30 samples of the whole conversion outside sign-off (doc/mismatch.md). The model rows carry no mismatch.
-- The crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are recorded in doc/crossed-corners.md from a run of commit 548127b, whose circuits are those of commit f7ce955. The comparator's own configuration was not run there.
+- The crossed corners (fast and hot at 1.62 V, slow and hot at 1.62 V, fast and cold at 1.98 V, and the passives against the transistors) are recorded in doc/crossed-corners.md from a run of commit 548127b, whose circuits are those of commit f7ce955, except the stability bench, which was rerun on the circuit of commit 367dd0a. The comparator's own configuration was not run there.
 - The bias and the drive are schematics with junction areas and wire estimates, not extracted layouts.
 - The flow's own LVS step fails as installed and was not run for the logic.
 - A whole-circuit conversion with the three blocks drawn takes 375 to 382 s of ngspice time under the sign-off's load, above the plan's 5 CPU-minutes.

@@ -95,6 +95,21 @@ Inside the model bench, its own transistor conversions could give the steering p
 
 The benches that the parent had came to 11,146 s, 0.713 of its CPU. The whole-circuit conversions kept most of theirs (conv 0.90 against 0.73 in the pair at tt), because in the parent's CI twelve runs shared 8 cores while the pair ran beside fewer, and because the channel's start-voltage copy adds a fast loop that ngspice must follow. The new hit_memory bench, a whole-circuit deck of eleven conversions at 100 ps, costs 700 s a corner. Three attempts at the budget are recorded: the solver and step levers above, the Miller-cap fault and the stability sweep (together about 1,650 s), and the clockless channel-level trains below, of which only pin_kick could be kept. What remains open is a cheaper hit_memory (a channel-level deck whose shortest train settles at ss) and the steering deck's 50 ps step.
 
+## Loop benches with double injection
+
+The stability and buffer loop benches now simulate an 8 ns charge with the drive in place and measure the buffer's loop at nine CAP levels, each by a voltage and a current injection (note "Buffer loop read high with its feedback gate off DUMP"). `.ci/run` on a clean clone of commit a0f223f, run as above, exited 0 in 2,285 s and printed 14,401 s of ngspice CPU, 0.921 of the parent's.
+
+| bench | commit 98cf590 (s) | commit a0f223f (s) |
+|---|---|---|
+| stability | 310 | 596 |
+| buffer_loop | 46 | 296 |
+| Miller-cap fault (buffer loop) | 43 | 271 |
+| hit_memory | 2,835 | 2,172 |
+| pin_kick | 749 | 574 |
+| total | 14,730 | 14,401 |
+
+The two loop benches and the fault added about 760 s. The hit_memory and pin_kick decks did not change, and their CPU moves with the runs beside them, so the totals of the two sign-offs differ by less than that spread.
+
 ## Estimate made before the sign-off
 
 Today's benches, with the parent's CPU of each scaled by the ratio that its pair gave at tt:

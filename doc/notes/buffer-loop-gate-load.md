@@ -35,3 +35,19 @@ Each variant below was drawn, extracted with `signoff extract`, and run in the f
 | both capacitors 10 x 10 um (kept) | 84.1 deg | 95.7 deg | 86.9 deg | 73.1 deg | 1.7 mV | -0.022 / +0.019 LSB |
 
 The shorter pair halves the gate on DUMP and gains 11 deg, but its lower output resistance doubles the tracking error, past the 2.5 mV that the pair was sized for, and it lowers CAP's capacitance, which lifts the peak by 9 mV at ff. A larger nulling resistor moves the zero with the high resistor corner, and at ss and ss_lowcap the gain then crosses unity near 280 to 290 MHz with too little margin, as an earlier attempt found (note "Nulling resistor too large for the idle load"). The larger capacitors keep the pair, its tracking and its headroom, and lower the crossover from 112 to 82 MHz at ff in the discharge. DUMP less CAP 4 ns into the charge moves from -12.1 to -15.8 mV at ff and the lag at the end of the charge from -20.6 to -23.9 mV, while the line departure becomes smaller at both corners. The buffer grows from 3,621.3 to 3,833.8 um2. The ff corner at 1.62 V and 85 C, outside the rows' corners, reads 70.8 deg (`signoff sim signoff/mustra.toml stability --corner ff --at vdd=1.62`, commit 367dd0a).
+
+## Sign-off
+
+The sign-off of commit a0f223f (`.ci/run` on a clean clone) against that of commit 98cf590, which had the old compensation and the opened loop:
+
+| figure | tt | ss | ff | ss_lowcap |
+|---|---|---|---|---|
+| phase margin, worst state, 98cf590 (opened loop) | 78.7 deg | 90.8 deg | 68.8 deg | 81.6 deg |
+| phase margin, worst state, a0f223f | 84.1 deg | 95.7 deg | 73.1 deg | 86.9 deg |
+| gain margin, a0f223f | 13.1 dB | 11.6 dB | 14.7 dB | 11.0 dB |
+| line departure, 98cf590 | -0.013 / +0.012 LSB | -0.015 / +0.019 LSB | -0.030 / +0.028 LSB | -0.026 / +0.017 LSB |
+| line departure, a0f223f | -0.018 / +0.011 LSB | -0.031 / +0.039 LSB | -0.022 / +0.019 LSB | -0.016 / +0.011 LSB |
+| memory spread, 98cf590 | 0.026 LSB | 0.044 LSB | 0.047 LSB | 0.0665 LSB |
+| memory spread, a0f223f | 0.015 LSB | 0.031 LSB | 0.039 LSB | 0.0605 LSB |
+
+The line departure grew at ss, to 0.039 LSB against the 0.1 LSB row, and fell at ff and ss_lowcap. The memory spread fell at every corner, and the row stays missed at ss_lowcap. Every other row holds as before.
