@@ -85,12 +85,13 @@ set loop_state = ( idle charge charge charge charge discharge discharge discharg
 set loop_code = ( 1 2 2 2 2 3 3 3 3 )
 set loop_level = ( $copy_level $copy_level $&charge_1 $&charge_2 $&cap_peak $&cap_peak $&discharge_1 $&discharge_2 $&bottom )
 
-* loop gain at each state and level
-* a voltage injection, then a current injection, each of one unit. scripts/loop_gain.py
-* combines the two runs of each point.
 * the transient's save list would also hold in every later analysis
 delete all
 alter rcap_hold 0.1
+
+* loop gain at each state and level
+* a voltage injection, then a current injection, each of one unit. scripts/loop_gain.py
+* combines the two runs of each point.
 let transient_failures = $failures
 if transient_failures = 0
   echo "state level data" > loop_points.txt

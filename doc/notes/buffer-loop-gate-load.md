@@ -23,7 +23,7 @@ The buffer configuration's bench read 59.13 deg at ff. The row stability_dischar
 
 The compensation had been sized against the high reading. The Miller capacitor and the ramp feed-forward capacitor, which must carry the Miller current on a ramp and so stay equal to it, are now 10 x 10 um (about 0.2 pF) instead of 8 x 8 um.
 
-Each variant below was drawn, extracted with `signoff extract`, and run in the four corner folders of that stability bench with the variant's extracted buffer in place. The worst state is given. Tracking is the stability bench's sweep over 0.30 to 0.85 V, and the line departure is the stretch bench at ff and ss_lowcap (`signoff sim`, a copy of commit 8bc4396 with each variant).
+Each variant below was drawn, extracted with `signoff extract`, and run in the four corner folders of that stability bench with the variant's extracted buffer in place. The worst state is given. Tracking is the stability bench's sweep over 0.30 to 0.85 V, and the line departure is the stretch bench at ff and ss_lowcap (`signoff sim`, a copy of commit ccb3396 with each variant).
 
 | variant | tt | ss | ss_lowcap | ff | tracking at ff | line departure, worst |
 |---|---|---|---|---|---|---|
