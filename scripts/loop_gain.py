@@ -113,7 +113,7 @@ def margins(frequency, gain):
     # phase from the crossover up, continuous, starting from its principal value
     phase = np.degrees(np.unwrap(np.angle(gain[k:])))
     at_unity = np.interp(unity, log_f[k:k + 2], phase[:2])
-    phase_margin = 180 + (at_unity + 180) % 360 - 180
+    phase_margin = (at_unity + 180) % 360
     if phase_margin > 180:
         phase_margin -= 360
     turns = [j for j in _falls(phase, -180.0) if log_f[k + j + 1] > unity]
