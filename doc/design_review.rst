@@ -199,7 +199,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The two CPU sums of ``.ci/run``.
    * - DR37
      - Loop benches drove the opened feedback gate from a source, taking its load off DUMP: 68.8 deg read, 59.2 true at ff (discharge from CAP's peak).
-     - serious
+     - minor
      - Double injection at the gate; compensation capacitors 0.2 pF.
      - ``stability_discharge_peak``
    * - X1
